@@ -1,0 +1,18 @@
+* iq: input current with no load, enabled, from a transient
+.param ripple=0 acsupply=0 code=8
+.include fixture.spice
+.include cells/stringtrim_ldo.spice
+xdut VIN 0 VOUT VREF EN TRIM0 TRIM1 TRIM2 TRIM3 stringtrim_ldo
+venable enable 0 pulse(0 {vdd} 1u 10n 10n 1 2)
+vloadset loadset 0 dc 0
+
+.control
+save i(vsupply) v(VOUT)
+tran 50n 300u
+* The wake overshoot bleeds through the string alone, so the window starts late.
+meas tran supply_current avg i(vsupply) from=250u to=300u
+meas tran vout_end avg v(VOUT) from=250u to=300u
+let iq_ua = -supply_current*1e6
+print iq_ua
+.endc
+.end

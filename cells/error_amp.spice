@@ -1,0 +1,112 @@
+.subckt error_amp VIN VSS INP INN GATE IBIAS EN ENB
+
+* BIAS MIRRORS
+* gm/ID 10 at 0.5 uA, L 4 for ro and matching
+xbias IBIAS IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* top current of the floating pair, 0.5 uA
+xtop P IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* feeds of the VBN stack and the NMOS reference, 0.5 uA each
+xfeedn VBN IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfeedr NREF IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* NMOS reference, gm/ID 17 at 0.5 uA
+xnref NREF NREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bottom current of the floating pair, 0.5 uA
+xbottom X NREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* sink of the VBP stack, 0.5 uA
+xsinkp VBP NREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* FIRST STAGE TAIL
+* 2 uA, four units of the bias device
+xtail1 TAIL IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail2 TAIL IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail3 TAIL IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail4 TAIL IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* INPUT PAIR
+* gm/ID 17 at 1 uA a side, 16 um by 1 um for about 1 mV offset
+xref1 DREF INP TAIL VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xref2 DREF INP TAIL VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xref3 DREF INP TAIL VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xref4 DREF INP TAIL VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfb1 DFB INN TAIL VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfb2 DFB INN TAIL VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfb3 DFB INN TAIL VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfb4 DFB INN TAIL VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* FIRST STAGE MIRRORS
+* gm/ID 17 at 1 uA, L 4 so the output node holds several megaohms
+xdref DREF DREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdfb DFB DFB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* reference side pulls X down
+xpull X DREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* feedback side turns up through the PMOS mirror
+xturn PMIR DFB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lvt keeps the PMOS diode low enough for 1.485 V at ss
+xpmir PMIR PMIR VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpush X PMIR VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* LAG NETWORK
+* 300 kOhm and 16 pF set the mid-band gain and a lag zero near 33 kHz
+xrlag1 X LAG1 VSS sky130_fd_pr__res_high_po w=0.35 l=80
+xrlag2 LAG1 LAG2 VSS sky130_fd_pr__res_high_po w=0.35 l=80
+xrlag3 LAG2 LAG3 VSS sky130_fd_pr__res_high_po w=0.35 l=80
+xrlag4 LAG3 LAG VSS sky130_fd_pr__res_high_po w=0.35 l=80
+xclag1 LAG VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=50
+xclag2 LAG VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=50
+xclag3 LAG VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=50
+xclag4 LAG VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=50
+
+* SATURATION DETECTOR
+* WAKE rises when either input device starves, that is at wake and after a large load step or release.
+* The stack of two quarter-size mirrors sinks about 0.2 uA in regulation against the 50 nA pull-up.
+xdetref WAKE DREF DETS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdetfb DETS DFB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 50 nA pull-up, a tenth of the bias density
+xdetup WAKE IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* LAG PRESET
+* While WAKE is high the lag node is held between a follower and a diode, about 40 mV over its idle level, so the lag
+* capacitor never winds up during a slew and is ready for the next step.
+xpresw PRES WAKE VIN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* follower, a copy of the VBN replica, 0.5 uA at the idle level
+xpreup PRES VBN LAG VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* diode at the sink density, 2 uA at 40 mV over idle
+xpredn LAG LAG PRED VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.25 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xpredsw PRED WAKE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* CLASS-AB BIAS STACKS
+* VBN is the sink replica plus the floating NMOS replica, both at the output density
+xrepn VR VR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrepfn VBN VBN VR VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* VBP is the source replica plus the floating PMOS replica
+xrepp VQ VQ VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrepfp VBP VBP VQ VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* FLOATING PAIR
+* 0.25 uA each at idle, half the density of the replicas
+xfn P VBN X VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfp X VBP P VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* OUTPUT STAGE
+* sink, gm/ID 24 at the 5 uA idle and 21 at the 25 uA full-load sink
+xsink SD X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Gated by VBN, this cascode limits the wake sink to a few hundred uA so the pass ramp stays near 5 mA.
+xlimit GATE VBN SD VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* source, gm/ID 13 at 5 uA, L 1 keeps it biased at ff
+xsource GATE P VIN VIN sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* POWER-DOWN CLAMPS
+xoffbias IBIAS EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoffp P EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoffvbp VBP EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoffmir PMIR EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoffx X ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoffvbn VBN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoffwake WAKE ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoffnref NREF ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* WIRE LOADS
+cwirex X VSS 10f
+cwirep P VSS 5f
+cwiretail TAIL VSS 5f
+.ends error_amp

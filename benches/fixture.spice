@@ -5,12 +5,12 @@ vreference reference 0 0.6
 rreference reference VREF 10k
 
 * ENABLE AND TRIM PINS
-* Each deck gives the enable waveform on node enable.
+* Each deck gives the enable waveform on node enable. The code is static, as after test, so that operating points see it.
 renable enable EN 1k
-vtrim0 trim0 0 pulse(0 {vdd*(code-2*floor(code/2))} 0 10n 10n 1 2)
-vtrim1 trim1 0 pulse(0 {vdd*(floor(code/2)-2*floor(code/4))} 0 10n 10n 1 2)
-vtrim2 trim2 0 pulse(0 {vdd*(floor(code/4)-2*floor(code/8))} 0 10n 10n 1 2)
-vtrim3 trim3 0 pulse(0 {vdd*floor(code/8)} 0 10n 10n 1 2)
+vtrim0 trim0 0 dc {vdd*(code-2*floor(code/2))}
+vtrim1 trim1 0 dc {vdd*(floor(code/2)-2*floor(code/4))}
+vtrim2 trim2 0 dc {vdd*(floor(code/4)-2*floor(code/8))}
+vtrim3 trim3 0 dc {vdd*floor(code/8)}
 rtrim0 trim0 TRIM0 1k
 rtrim1 trim1 TRIM1 1k
 rtrim2 trim2 TRIM2 1k

@@ -67,12 +67,17 @@ xdetup WAKE IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12
 * LAG PRESET
 * While WAKE is high the lag node is held between a follower and a diode, about 40 mV over its idle level, so the lag
 * capacitor never winds up during a slew and is ready for the next step.
-xpresw PRES WAKE VIN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpresw PRES WAKE VIN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * follower, a copy of the VBN replica, 0.5 uA at the idle level
 xpreup PRES VBN LAG VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * diode at the sink density, 2 uA at 40 mV over idle
 xpredn LAG LAG PRED VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.25 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xpredsw PRED WAKE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpredsw PRED WAKE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* LAG FLOOR
+* After a release the output overshoot bleeds through 11 uA for tens of us, and the first stage winds the lag node down
+* meanwhile. This follower holds it about 0.17 V under idle, where it sources 0.5 uA. It carries 7 nA at idle.
+xfloor VIN VBN LAG VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * CLASS-AB BIAS STACKS
 * VBN is the sink replica plus the floating NMOS replica, both at the output density
@@ -96,14 +101,15 @@ xlimit GATE VBN SD VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd
 xsource GATE P VIN VIN sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * POWER-DOWN CLAMPS
-xoffbias IBIAS EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xoffp P EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xoffvbp VBP EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xoffmir PMIR EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xoffx X ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xoffvbn VBN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xoffwake WAKE ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xoffnref NREF ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* L 0.5 because an L 0.15 switch leaks tens of nA at ff 85 C
+xoffbias IBIAS EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoffp P EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoffvbp VBP EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoffmir PMIR EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoffx X ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoffvbn VBN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoffwake WAKE ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoffnref NREF ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * WIRE LOADS
 cwirex X VSS 10f

@@ -1,0 +1,133 @@
+.subckt trim_string VOUT VSS FB TRIM0 TRIM1 TRIM2 TRIM3 VIN
+
+* UPPER STRING
+* Ten identical 58.1 kOhm units, interleaved with R_bot in the layout
+xtop1 VOUT top1 VSS sky130_fd_pr__res_high_po w=0.35 l=57.47 ; w 0.35 for 0.1% ratio sigma
+xtop2 top1 top2 VSS sky130_fd_pr__res_high_po w=0.35 l=57.47
+xtop3 top2 top3 VSS sky130_fd_pr__res_high_po w=0.35 l=57.47
+xtop4 top3 top4 VSS sky130_fd_pr__res_high_po w=0.35 l=57.47
+xtop5 top4 top5 VSS sky130_fd_pr__res_high_po w=0.35 l=57.47
+xtop6 top5 top6 VSS sky130_fd_pr__res_high_po w=0.35 l=57.47
+xtop7 top6 top7 VSS sky130_fd_pr__res_high_po w=0.35 l=57.47
+xtop8 top7 top8 VSS sky130_fd_pr__res_high_po w=0.35 l=57.47
+xtop9 top8 top9 VSS sky130_fd_pr__res_high_po w=0.35 l=57.47
+xtop10 top9 tap0 VSS sky130_fd_pr__res_high_po w=0.35 l=57.47
+
+* TAP SEGMENTS
+* Graded so that tap k sits at 0.5 R_total / (0.97 + 0.004 k), with the contact head of each segment counted
+xsegment0 tap0 tap1 VSS sky130_fd_pr__res_high_po w=0.35 l=1.58
+xsegment1 tap1 tap2 VSS sky130_fd_pr__res_high_po w=0.35 l=1.56
+xsegment2 tap2 tap3 VSS sky130_fd_pr__res_high_po w=0.35 l=1.54
+xsegment3 tap3 tap4 VSS sky130_fd_pr__res_high_po w=0.35 l=1.52
+xsegment4 tap4 tap5 VSS sky130_fd_pr__res_high_po w=0.35 l=1.5
+xsegment5 tap5 tap6 VSS sky130_fd_pr__res_high_po w=0.35 l=1.48
+xsegment6 tap6 tap7 VSS sky130_fd_pr__res_high_po w=0.35 l=1.46
+xsegment7 tap7 tap8 VSS sky130_fd_pr__res_high_po w=0.35 l=1.44
+xsegment8 tap8 tap9 VSS sky130_fd_pr__res_high_po w=0.35 l=1.42
+xsegment9 tap9 tap10 VSS sky130_fd_pr__res_high_po w=0.35 l=1.41
+xsegment10 tap10 tap11 VSS sky130_fd_pr__res_high_po w=0.35 l=1.39
+xsegment11 tap11 tap12 VSS sky130_fd_pr__res_high_po w=0.35 l=1.37
+xsegment12 tap12 tap13 VSS sky130_fd_pr__res_high_po w=0.35 l=1.35
+xsegment13 tap13 tap14 VSS sky130_fd_pr__res_high_po w=0.35 l=1.33
+xsegment14 tap14 tap15 VSS sky130_fd_pr__res_high_po w=0.35 l=1.31
+
+* LOWER STRING
+* R_bot must be 1.08 kOhm above R_top for a symmetric table, too short to draw at w 0.35, so the offset is w 0.69
+xoffset tap15 bottom0 VSS sky130_fd_pr__res_high_po w=0.69 l=1.18
+xbottom1 bottom0 bottom1 VSS sky130_fd_pr__res_high_po w=0.35 l=57.47
+xbottom2 bottom1 bottom2 VSS sky130_fd_pr__res_high_po w=0.35 l=57.47
+xbottom3 bottom2 bottom3 VSS sky130_fd_pr__res_high_po w=0.35 l=57.47
+xbottom4 bottom3 bottom4 VSS sky130_fd_pr__res_high_po w=0.35 l=57.47
+xbottom5 bottom4 bottom5 VSS sky130_fd_pr__res_high_po w=0.35 l=57.47
+xbottom6 bottom5 bottom6 VSS sky130_fd_pr__res_high_po w=0.35 l=57.47
+xbottom7 bottom6 bottom7 VSS sky130_fd_pr__res_high_po w=0.35 l=57.47
+xbottom8 bottom7 bottom8 VSS sky130_fd_pr__res_high_po w=0.35 l=57.47
+xbottom9 bottom8 bottom9 VSS sky130_fd_pr__res_high_po w=0.35 l=57.47
+xbottom10 bottom9 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=57.47
+
+* TRIM COMPLEMENTS
+xinvert0n trim0b TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static
+xinvert0p trim0b TRIM0 VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; L 0.25 for leakage at ff 85 C
+xinvert1n trim1b TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinvert1p trim1b TRIM1 VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinvert2n trim2b TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinvert2p trim2b TRIM2 VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinvert3n trim3b TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinvert3p trim3b TRIM3 VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* TAP TREE
+* The tree carries only gate current, so minimum switches suffice. The nfet alone conducts at ss -20 C 1.5 V, where the pfet sees 0.6 V of Vsg.
+* level 1, TRIM0
+xfirst0n0 tap0 trim0b first0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfirst0p0 tap0 TRIM0 first0 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfirst0n1 tap1 TRIM0 first0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfirst0p1 tap1 trim0b first0 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfirst1n0 tap2 trim0b first1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfirst1p0 tap2 TRIM0 first1 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfirst1n1 tap3 TRIM0 first1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfirst1p1 tap3 trim0b first1 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfirst2n0 tap4 trim0b first2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfirst2p0 tap4 TRIM0 first2 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfirst2n1 tap5 TRIM0 first2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfirst2p1 tap5 trim0b first2 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfirst3n0 tap6 trim0b first3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfirst3p0 tap6 TRIM0 first3 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfirst3n1 tap7 TRIM0 first3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfirst3p1 tap7 trim0b first3 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfirst4n0 tap8 trim0b first4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfirst4p0 tap8 TRIM0 first4 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfirst4n1 tap9 TRIM0 first4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfirst4p1 tap9 trim0b first4 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfirst5n0 tap10 trim0b first5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfirst5p0 tap10 TRIM0 first5 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfirst5n1 tap11 TRIM0 first5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfirst5p1 tap11 trim0b first5 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfirst6n0 tap12 trim0b first6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfirst6p0 tap12 TRIM0 first6 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfirst6n1 tap13 TRIM0 first6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfirst6p1 tap13 trim0b first6 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfirst7n0 tap14 trim0b first7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfirst7p0 tap14 TRIM0 first7 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfirst7n1 tap15 TRIM0 first7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfirst7p1 tap15 trim0b first7 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* level 2, TRIM1
+xsecond0n0 first0 trim1b second0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsecond0p0 first0 TRIM1 second0 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsecond0n1 first1 TRIM1 second0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsecond0p1 first1 trim1b second0 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsecond1n0 first2 trim1b second1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsecond1p0 first2 TRIM1 second1 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsecond1n1 first3 TRIM1 second1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsecond1p1 first3 trim1b second1 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsecond2n0 first4 trim1b second2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsecond2p0 first4 TRIM1 second2 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsecond2n1 first5 TRIM1 second2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsecond2p1 first5 trim1b second2 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsecond3n0 first6 trim1b second3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsecond3p0 first6 TRIM1 second3 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsecond3n1 first7 TRIM1 second3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsecond3p1 first7 trim1b second3 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* level 3, TRIM2
+xthird0n0 second0 trim2b third0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xthird0p0 second0 TRIM2 third0 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xthird0n1 second1 TRIM2 third0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xthird0p1 second1 trim2b third0 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xthird1n0 second2 trim2b third1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xthird1p0 second2 TRIM2 third1 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xthird1n1 second3 TRIM2 third1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xthird1p1 second3 trim2b third1 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* level 4, TRIM3
+xfourth0n0 third0 trim3b FB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfourth0p0 third0 TRIM3 FB VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfourth0n1 third1 TRIM3 FB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfourth0p1 third1 trim3b FB VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* FEED-FORWARD
+* The shunt MIM sets most of the capacitive ratio, so it tracks over the cap corners where the pair gate moves the other way
+xfeedforward FB VOUT sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9 ; 580 fF, bottom plate on VOUT
+xshunt FB VSS sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 ; 490 fF, plus about 90 fF of pair gate, wire and tree equals the feed-forward
+
+.ends trim_string

@@ -85,12 +85,12 @@ xrepn VR VR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.
 xrepfn VBN VBN VR VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * VBP is the source replica plus the floating PMOS replica
 xrepp VQ VQ VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrepfp VBP VBP VQ VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrepfp VBP VBP VQ VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * FLOATING PAIR
 * 0.25 uA each at idle, half the density of the replicas
 xfn P VBN X VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfp X VBP P VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfp X VBP P VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * OUTPUT STAGE
 * sink, gm/ID 24 at the 5 uA idle and 21 at the 25 uA full-load sink

@@ -15,8 +15,19 @@ trim:
 gmid:
 	python3 -m stringtrim.gmid --out build/gmid --jobs $(JOBS)
 
+# design review cases, outside CI, one log per case in build/review
+REVIEW_CASES := \
+  classab:tt fb_sweep:tt fb_sweep:ff poles:ss poles:ff wake_light:tt wake_light:ss \
+  startup_branch:tt startup_branch:ss startup_branch:ff \
+  wakeup:ff_low_supply wakeup:ss_res_low wakeup:ff_res_high \
+  loop_gain:ff_low_supply loop_gain:ss_res_low loop_gain:ff_res_high
+
 review:
-	python3 -m stringtrim.review --jobs $(JOBS)
+	mkdir -p build/review
+	printf '%s\n' $(REVIEW_CASES) | tr ':' ' ' | xargs -P $(JOBS) -L 1 sh -c \
+	  'signoff sim review/review.toml $$0 --corner $$1 --out build/review/$$0_$$1 > build/review/$$0_$$1.log 2>&1 || echo "review case $$0 $$1 failed"'
+	signoff sim review/review.toml loop_gain --corner tt --at iload=0,1e-4 --out build/review/loop_gain_levels > build/review/loop_gain_levels.log 2>&1
+	grep -h "^[a-z_]* [a-z_]*[ :]" build/review/*.log
 
 pytest:
 	python3 -m pytest -q tests

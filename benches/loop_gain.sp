@@ -10,7 +10,12 @@ vloadset loadset 0 dc {iload}
 
 .control
 op
-print v(VOUT)
+* The reference starts from a kick that an operating point doesn't see, so check that the loop regulates.
+let vout_op = v(VOUT)
+print vout_op
+if abs(vout_op - 1.2) > 0.06
+  echo "Error: the operating point does not regulate"
+end
 ac dec 40 100 100meg
 alter vinject acmag=0
 alter iinject acmag=1

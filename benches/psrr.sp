@@ -8,7 +8,12 @@ vloadset loadset 0 dc 1m
 
 .control
 op
-print v(VOUT)
+* The reference starts from a kick that an operating point doesn't see, so check that the loop regulates.
+let vout_op = v(VOUT)
+print vout_op
+if abs(vout_op - 1.2) > 0.06
+  echo "Error: the operating point does not regulate"
+end
 ac dec 20 1k 100k
 meas ac ripple_gain find vm(VOUT) at=10k
 let psrr_db = -20*log10(ripple_gain)

@@ -3,7 +3,7 @@ SEED ?= 7
 CONFIG := signoff/stringtrim_ldo.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: sim trim gmid review test pytest signoff layout model
+.PHONY: sim trim gmid review plots test pytest signoff layout model
 
 # whole regulator as transistors at one corner
 sim:
@@ -28,6 +28,9 @@ review:
 	  'signoff sim review/review.toml $$0 --corner $$1 --out build/review/$$0_$$1 > build/review/$$0_$$1.log 2>&1 || echo "review case $$0 $$1 failed"'
 	signoff sim review/review.toml loop_gain --corner tt --at iload=0,1e-4 --out build/review/loop_gain_levels > build/review/loop_gain_levels.log 2>&1
 	grep -h "^[a-z_]* [a-z_]*[ :]" build/review/*.log
+
+plots:
+	python3 -m stringtrim.plots --jobs $(JOBS)
 
 pytest:
 	python3 -m pytest -q tests

@@ -1,7 +1,7 @@
 .subckt error_amp VIN VSS INP INN GATE IBIAS EN ENB
 
 * BIAS MIRRORS
-* gm/ID 10 at 0.5 uA, L 4 for ro and matching
+* gm/ID 9 at 0.5 uA, L 4 for ro and matching
 xbias IBIAS IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * top current of the floating pair, 0.5 uA
 xtop P IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -23,7 +23,7 @@ xtail3 TAIL IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd
 xtail4 TAIL IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * INPUT PAIR
-* gm/ID 17 at 1 uA a side, 16 um by 1 um for about 1 mV offset
+* gm/ID 17 at 1 uA a side. The 16 um2 a side still gives 2.7 mV of threshold sigma, since lvt PMOS match poorly.
 xref1 DREF INP TAIL VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xref2 DREF INP TAIL VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xref3 DREF INP TAIL VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -58,19 +58,19 @@ xclag4 LAG VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=50
 
 * SATURATION DETECTOR
 * WAKE rises when either input device starves, that is at wake and after a large load step or release.
-* The stack of two quarter-size mirrors sinks about 0.2 uA in regulation against the 50 nA pull-up.
+* The stack of two quarter-size mirrors sinks up to 0.25 uA in regulation against the 50 nA pull-up.
 xdetref WAKE DREF DETS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdetfb DETS DFB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 50 nA pull-up, a tenth of the bias density
 xdetup WAKE IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * LAG PRESET
-* While WAKE is high the lag node is held between a follower and a diode, about 40 mV over its idle level, so the lag
+* While WAKE is high the lag node is held between a follower and a diode, about 50 mV over its idle level, so the lag
 * capacitor never winds up during a slew and is ready for the next step.
 xpresw PRES WAKE VIN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * follower, a copy of the VBN replica, 0.5 uA at the idle level
 xpreup PRES VBN LAG VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* diode at the sink density, 2 uA at 40 mV over idle
+* diode, 2 uA at five times the sink's idle density, about 50 mV over idle
 xpredn LAG LAG PRED VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.25 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xpredsw PRED WAKE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -88,14 +88,14 @@ xrepp VQ VQ VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 xrepfp VBP VBP VQ VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * FLOATING PAIR
-* 0.25 uA each at idle, half the density of the replicas
+* 0.25 uA each at idle, at the density of their replicas
 xfn P VBN X VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfp X VBP P VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * OUTPUT STAGE
-* sink, gm/ID 24 at the 5 uA idle and 21 at the 25 uA full-load sink
+* sink, gm/ID 24 at the 5 uA idle and 20 at the 31 uA full-load sink
 xsink SD X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* Gated by VBN, this cascode limits the wake sink to a few hundred uA so the pass ramp stays near 5 mA.
+* Gated by VBN, this cascode limits the wake sink to about 180 uA, so the pass ramp stays near 5 mA.
 xlimit GATE VBN SD VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * source, gm/ID 13 at 5 uA, L 1 keeps it biased at ff
 xsource GATE P VIN VIN sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -5,7 +5,7 @@ xreplica GATE GATE VIN VIN sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd
 
 * PASS DEVICE
 * Forty copies of the replica unit rather than one wide device, so the 1:40 ratio holds under mismatch.
-* W 240 carries 1 mA at 0.285 V drop 0.11 V beyond Vdsat at ss -20 C (gm/ID 10, 4.7 uA/um).
+* W 240 carries 1 mA at a 0.285 V drop, 0.11 V beyond Vdsat, at ss -20 C (gm/ID 10, 4.7 uA/um).
 * L 0.25 rather than 0.18 cuts the ff 85 C off leakage about 100 times and halves gds, for 0.26 pF at GATE at 10 uA.
 xpass1 VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xpass2 VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58

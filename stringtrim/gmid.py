@@ -1,5 +1,3 @@
-"""gm/ID tables of the SKY130 core devices, built from ngspice sweeps."""
-
 import argparse
 import csv
 import os

@@ -1,5 +1,3 @@
-"""Datasheet plots, drawn from the benches run at the typical corner on the schematic."""
-
 import argparse
 import os
 import re

@@ -35,7 +35,7 @@ All figures come from one run of `signoff run signoff/stringtrim_ldo.toml` on th
 | Reference start after enable or input ramp (us) | 2 | 0.39 | 0.44 | 0.37 |
 | Model against transistors, undershoot (%) | 15 | open, the model is not built yet | | |
 
-The datasheet (doc/datasheet.md) has the ports, the operating points and the plots. The design review table is in doc/design_review.md, and each design failure met so far has a note in doc/notes.
+The datasheet in doc/ has the ports, the operating points and the plots. The design review table sits beside it, and each design failure met so far has a short design note.
 
 ## Running it
 

@@ -18,7 +18,7 @@ Code k sets the output error to -3.0% + 0.4% k, so code 0 is the lowest output, 
 ## Operation
 
 - The first stage is a pfet_01v8_lvt pair at 1 uA a side with three mirrors, so its output X swings within two Vdsat of either rail whatever FB is. A 300 kOhm and 16 pF lag network from X to VSS sets the mid-band gain.
-- X drives a Monticelli floating class-AB stage idling at 5 uA. Its sink current flows through the diode-connected replica in pass_fet, and the 40 pass units carry about 36 times that current (the ratio falls with VIN - VOUT, see doc/notes).
+- X drives a Monticelli floating class-AB stage idling at 5 uA. Its sink current flows through the diode-connected replica in pass_fet, and the 40 pass units carry about 36 times that current (the ratio falls with VIN - VOUT, as the design note on the pass ratio explains).
 - A cascode gated by VBN limits the sink to about 180 uA at wake, so the output ramps at about 5 mA.
 - A saturation detector raises WAKE when either input device starves. While it is high, the lag node is held near its idle level, so the lag capacitor neither winds up at wake nor unwinds slowly after it. An always-on follower floors the lag node 0.17 V below idle for long releases.
 - The beta-multiplier reference (0.5 uA at tt) starts from a kick through a 50 fF MIM on the enable edge, and its start-up branch draws no static current.

@@ -1,4 +1,3 @@
-
 set out build/layout/devices
 file mkdir $out
 set drawn [dict create]

@@ -3,7 +3,7 @@ SEED ?= 7
 CONFIG := signoff/stringtrim_ldo.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: sim trim gmid review plots test pytest signoff layout model
+.PHONY: sim trim gmid review mismatch plots test pytest signoff layout model
 
 # whole regulator as transistors at one corner
 sim:
@@ -20,7 +20,9 @@ REVIEW_CASES := \
   classab:tt fb_sweep:tt fb_sweep:ff poles:ss poles:ff wake_light:tt wake_light:ss \
   startup_branch:tt startup_branch:ss startup_branch:ff \
   wakeup:ff_low_supply wakeup:ss_res_low wakeup:ff_res_high \
-  loop_gain:ff_low_supply loop_gain:ss_res_low loop_gain:ff_res_high
+  loop_gain:ff_low_supply loop_gain:ss_res_low loop_gain:ff_res_high \
+  startup:ff_low_supply startup:ss_res_low startup:ff_res_high ipd:ff_low_supply \
+  trim:ss_res_low trim:ff_res_high
 
 review:
 	mkdir -p build/review
@@ -28,6 +30,12 @@ review:
 	  'signoff sim review/review.toml $$0 --corner $$1 --out build/review/$$0_$$1 > build/review/$$0_$$1.log 2>&1 || echo "review case $$0 $$1 failed"'
 	signoff sim review/review.toml loop_gain --corner tt --at iload=0,1e-4 --out build/review/loop_gain_levels > build/review/loop_gain_levels.log 2>&1
 	grep -h "^[a-z_]* [a-z_]*[ :]" build/review/*.log
+
+# 30 fixed-seed mismatch samples at each corner where a row applies, outside CI
+mismatch:
+	mkdir -p build
+	signoff sim review/mismatch.toml load_step wakeup loop_gain psrr iq --samples 30 -j $(JOBS) \
+	  --out build/mismatch > build/mismatch.log 2>&1; status=$$?; cat build/mismatch.log; exit $$status
 
 plots:
 	python3 -m stringtrim.plots --jobs $(JOBS)

@@ -11,12 +11,14 @@ op
 * The reference starts from a kick that an operating point doesn't see, so check that the loop regulates.
 let vout_op = v(VOUT)
 print vout_op
+* An operating point that does not regulate prints no figure, so the row fails.
 if abs(vout_op - 1.2) > 0.06
   echo "Error: the operating point does not regulate"
+else
+  ac dec 20 1k 100k
+  meas ac ripple_gain find vm(VOUT) at=10k
+  let psrr_db = -20*log10(ripple_gain)
+  print psrr_db
 end
-ac dec 20 1k 100k
-meas ac ripple_gain find vm(VOUT) at=10k
-let psrr_db = -20*log10(ripple_gain)
-print psrr_db
 .endc
 .end

@@ -46,11 +46,12 @@ xpmir PMIR PMIR VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8
 xpush X PMIR VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * LAG NETWORK
-* 300 kOhm and 16.4 pF set the mid-band gain and a lag zero near 32 kHz
+* 375 kOhm and 16.4 pF set the mid-band gain and a lag zero near 26 kHz
 xrlag1 X LAG1 VSS sky130_fd_pr__res_high_po w=0.35 l=80
 xrlag2 LAG1 LAG2 VSS sky130_fd_pr__res_high_po w=0.35 l=80
 xrlag3 LAG2 LAG3 VSS sky130_fd_pr__res_high_po w=0.35 l=80
 xrlag4 LAG3 LAG4 VSS sky130_fd_pr__res_high_po w=0.35 l=80
+xrlag5 LAG4 LAG5 VSS sky130_fd_pr__res_high_po w=0.35 l=80
 * nine 30 um units, the largest that the kit draws, 16.4 pF
 xclag1 LAG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xclag2 LAG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -64,9 +65,9 @@ xclag9 LAG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * LAG HOLD
 * While EN is low this gate opens the lag network from the clamped X node, so the lag capacitor keeps its charge
-* through a short sleep. Its few kOhm of on resistance add about 2% to R_lag.
-xholdn LAG4 EN LAG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xholdp LAG4 ENB LAG VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* through a short sleep. Its 4 to 13 kOhm of on resistance add at most 3.4% to R_lag.
+xholdn LAG5 EN LAG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholdp LAG5 ENB LAG VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SATURATION DETECTOR
 * WAKE rises when either input device starves, that is at wake and after a large load step or release.
@@ -122,9 +123,4 @@ xoffx X ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42
 xoffvbn VBN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoffwake WAKE ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoffnref NREF ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* WIRE LOADS
-cwirex X VSS 10f
-cwirep P VSS 5f
-cwiretail TAIL VSS 5f
 .ends error_amp

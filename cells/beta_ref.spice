@@ -17,9 +17,11 @@ xr2 segment1 segment2 VSS sky130_fd_pr__res_high_po w=0.69 l=60
 xr3 segment2 segment3 VSS sky130_fd_pr__res_high_po w=0.69 l=60
 xr4 segment3 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=60
 
-* gm/ID 8.6 at 0.48 uA for matching, lvt for 0.77 V Vsg at ss -20 C
-xp3 ngate pgate VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp4 pgate pgate VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* gm/ID 8.6 at 0.48 uA for matching, lvt for 0.77 V Vsg at ss -20 C, two units a side to interdigitate
+xp3a ngate pgate VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp3b ngate pgate VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp4a pgate pgate VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp4b pgate pgate VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * OUTPUT
 * copy of xn1, gm/ID 20 at 0.5 uA

@@ -1,9 +1,11 @@
 CORNER ?= tt
 SEED ?= 7
 CONFIG := signoff/stringtrim_ldo.toml
+DRAWN := error_amp beta_ref trim_string
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 JOBS ?= $(shell nproc)
 
-.PHONY: sim trim gmid review mismatch plots test pytest signoff layout model
+.PHONY: sim trim gmid gds layout review mismatch plots test pytest signoff model
 
 # whole regulator as transistors at one corner
 sim:
@@ -49,7 +51,17 @@ signoff:
 	  signoff run $$config; \
 	done
 
-test: gmid pytest signoff
+# The drawn core as GDS in build/layout, from the kit's device generators and the block scripts
+gds:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/devices.tcl < /dev/null
+	set -e; for cell in $(DRAWN); do python3 layout/$$cell.py; done
 
-layout model:
+# DRC, LVS and extraction of each drawn block with its own row, then every row on the extracted core
+layout: gds
+	set -e; for cell in $(DRAWN); do signoff run signoff/$$cell.toml; done
+	signoff run $(CONFIG)
+
+test: gmid pytest gds signoff
+
+model:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1

@@ -108,8 +108,9 @@ xfp X VBP P VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8
 * OUTPUT STAGE
 * sink, gm/ID 24 at the 5 uA idle and 20 at the 31 uA full-load sink
 xsink SD X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* Gated by VBN, this cascode limits the wake sink to about 180 uA, so the pass ramp stays near 5 mA.
-xlimit GATE VBN SD VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Gated by VBN, this cascode sets the wake sink, 140 uA at ss and 250 uA at tt, so the pass ramp stays under 10 mA.
+* W 3 because W 2 left GATE at 0.13 V and the sink at 119 uA at ss, short of the 125 uA that the wake budget takes.
+xlimit GATE VBN SD VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * source, gm/ID 13 at 5 uA, L 1 keeps it biased at ff
 xsource GATE P VIN VIN sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 

@@ -1,0 +1,315 @@
+import sys
+from pathlib import Path
+
+import gdstk
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from tracks import LAYER, ROOT, device, label, place, rect, shapes, snap, via, wire, write  # noqa: E402
+
+CELL = "error_amp"
+PORTS = ["VIN", "VSS", "INP", "INN", "GATE", "IBIAS", "EN", "ENB"]
+
+# ROWS, bottom to top
+# Each row is one well type and its groups left to right. Group k of every row starts at one x, so the pair rows
+# line up as ABBA (A on INP) over BAAB with a dummy at each end.
+ROWS = [
+    ("nfet", [["xfloor", "xpreup", "xpresw", "xpredsw", "xpredn", "xholdn", "xoffx", "xfn", "xbottom", "xsink",
+               "xlimit", "xoffvbn", "xrepn", "xrepfn"]]),
+    ("nfet", [["xdetref", "xdetfb", "xoffwake", "xpull", "xdref", "xdfb", "xturn", "xnref", "xsinkp", "xoffnref"]]),
+    ("pfet", [["xpmir", "xpush", "xoffmir", "xholdp"],
+              ["dummy", "xfb1", "xref1", "xref2", "xfb2", "dummy"],
+              ["xfp", "xoffp", "xoffvbp"]]),
+    ("pfet", [["xdetup", "xoffbias"],
+              ["dummy", "xref3", "xfb3", "xfb4", "xref4", "dummy"],
+              ["xrepp", "xrepfp"]]),
+    ("pfet", [["xtail1", "xtail2", "xbias", "xtail3", "xtail4", "xtop", "xfeedn", "xfeedr", "xsource"]]),
+]
+DUMMY = "xref1"
+RESISTOR = "xrlag1"
+CAPACITOR = "xclag1"
+SUPPLY = {"nfet": "VSS", "pfet": "VIN"}
+
+# COLUMNS (met4, left to right over the rows), which also order the tracks in a channel
+COLUMNS = ["LAG", "LAG5", "PRES", "PRED", "WAKE", "EN", "ENB", "X", "P", "SD", "GATE", "VR", "VBN", "NREF", "VBP",
+           "VQ", "DETS", "DREF", "DFB", "PMIR", "INP", "INN", "TAIL", "IBIAS"]
+
+# PITCHES AND CLEARANCES (um)
+TRACK = 0.8
+WIDE = 0.5
+COLUMN = 0.8
+GAP = {"nfet": 0.4, "pfet": 0.3}
+RAIL = 0.4
+STRAP = 1.0
+
+
+def read_devices():
+    """Each device line's cell name and the instance names in its comment."""
+    devices = {}
+    for line in (ROOT / "layout" / f"{CELL}.devices").read_text().splitlines():
+        body, _, note = line.partition("#")
+        if body.strip():
+            devices[body.split()[0]] = note.split()
+    return devices
+
+
+def read_netlist():
+    """Terminal nets of each instance of the subcircuit."""
+    nets, inside = {}, False
+    for line in (ROOT / "cells" / f"{CELL}.spice").read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", CELL]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and words and words[0].startswith("x"):
+            model = next(k for k, word in enumerate(words) if word.startswith("sky130_fd_pr__"))
+            nets[words[0]] = words[1:model]
+    return nets
+
+
+def boxes(cell, layer):
+    """Bounding boxes of a cell's shapes on one layer, in its own coordinates."""
+    found = []
+    for polygon in cell.get_polygons(layer=LAYER[layer][0], datatype=LAYER[layer][1]):
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        found.append((x0, y0, x1, y1))
+    return sorted(found)
+
+
+def ring_y(cell):
+    """Centre of the bottom edge of the cell's guard ring."""
+    ring = min(boxes(cell, "li"), key=lambda box: box[1])
+    return (ring[1] + ring[3]) / 2
+
+
+def ring_vias(x0, x1, y):
+    """Contacts along a guard ring's bottom edge, the end ones over its corners."""
+    count = int((x1 - x0 - 0.6) / 0.8) + 2
+    for j in range(count):
+        via(top, snap(x0 + 0.3 + j * (x1 - x0 - 0.6) / (count - 1)), y, "li", "met1")
+
+
+def order(net):
+    return (net in SUPPLY.values(), COLUMNS.index(net) if net in COLUMNS else len(COLUMNS), net)
+
+
+library = gdstk.Library()
+top = gdstk.Cell(CELL)
+library.add(top)
+devices = read_devices()
+cell_of = {name: cell for cell, names in devices.items() for name in names if name.startswith("x")}
+cell_of["dummy"] = cell_of[DUMMY]
+nets = read_netlist()
+nets["dummy"] = ["VIN"] * 4
+
+
+def width(name):
+    (x0, _), (x1, _) = device(library, cell_of[name]).bounding_box()
+    return x1 - x0
+
+
+# LEFT SIDE: LAG CAPACITOR, LAG WIRE, LAG RESISTOR
+capacitor = device(library, cell_of[CAPACITOR])
+resistor = device(library, cell_of[RESISTOR])
+(cx0, cy0), (cx1, cy1) = capacitor.bounding_box()
+(rx0, ry0), (rx1, ry1) = resistor.bounding_box()
+bus = (0.0, 1.0)
+lag_x = cx1 - cx0 + 0.7
+res_x = lag_x + 1.0 - rx0
+x_rows = res_x + rx1 + 1.5
+
+# GRID COLUMNS
+# Group k starts where the widest group k - 1 of the rows that have a group k ends.
+starts = [x_rows]
+for k in range(max(len(groups) for _, groups in ROWS) - 1):
+    starts.append(1.0 + max(starts[k] + sum(width(name) + GAP[kind] for name in groups[k])
+                            for kind, groups in ROWS if k + 1 < len(groups)))
+
+# PINS
+# A pin is (net, x, height over the rail, direction). Sources and drains go down to the channel under their row,
+# gates up to the channel over it; one on the row's own supply goes down to the rail instead.
+rows = []
+for kind, groups in ROWS:
+    placed, pins = [], []
+    for k, group in enumerate(groups):
+        x = starts[k]
+        for name in group:
+            cell = device(library, cell_of[name])
+            (bx0, _), (bx1, _) = cell.bounding_box()
+            x -= bx0
+            base = ring_y(cell)
+            metal = boxes(cell, "met1")
+            strips = [box for box in metal if box[1] < 0 < box[3]]
+            drain, gate, source, body = nets[name]
+            assert body == SUPPLY[kind], f"{name}: body {body} in a {kind} row"
+            for j, (x0, y0, x1, y1) in enumerate(strips):
+                pins.append((drain if j % 2 else source, x + (x0 + x1) / 2, y0 + 0.16 - base, "down"))
+            # The gate via sits 0.14 um clear of the strips' ends, which short gates come near.
+            strip_top = max(box[3] for box in strips)
+            for x0, y0, x1, y1 in (box for box in metal if box[1] > strip_top):
+                pins.append((gate, x + (x0 + x1) / 2, snap(max((y0 + y1) / 2, strip_top + 0.3) - base), "up"))
+            placed.append((name, cell, x, base))
+            x += bx1 + GAP[kind]
+    rows.append((kind, placed, pins))
+
+# The resistor's units turn at alternate ends, so both ends of the chain, X and LAG4, come out at the bottom.
+units = devices[cell_of[RESISTOR]]
+res_base = ring_y(resistor)
+pads = {"bottom": [box for box in boxes(resistor, "met1") if box[3] < 0],
+        "top": [box for box in boxes(resistor, "met1") if box[1] > 0]}
+ends = {"bottom": [], "top": []}
+for k, name in enumerate(units):
+    a, b = nets[name][:2] if name != "dummy" else ("VSS", "VSS")
+    ends["bottom"].append(a if k % 2 else b)
+    ends["top"].append(b if k % 2 else a)
+# An end left over at the top, as with an odd count, runs down over its own unit on met2.
+for end in ("bottom", "top"):
+    for k, net in enumerate(ends[end]):
+        x0, y0, x1, y1 = pads[end][k]
+        if (net == "VSS" and end == "bottom") or (net != "VSS" and ends[end].count(net) == 1):
+            rows[0][2].append((net, res_x + (x0 + x1) / 2, y0 + 0.16 - res_base, "down"))
+
+# CHANNELS
+# Channel k lies under row k: the gates of row k - 1 on its lower tracks, the sources and drains of row k on its
+# upper tracks.
+channels = []
+for k in range(len(rows) + 1):
+    upper = set() if k == len(rows) else {p[0] for p in rows[k][2] if p[3] == "down" and p[0] != SUPPLY[rows[k][0]]}
+    lower = set() if k == 0 else {p[0] for p in rows[k - 1][2] if p[3] == "up"}
+    if k == 0:
+        upper.add("LAG")
+    channels.append((sorted(lower, key=order), sorted(upper, key=order)))
+
+# HEIGHTS
+y = bus[1] + 0.5
+track_y = {}
+rails = []
+for k, (lower, upper) in enumerate(channels):
+    for j, net in enumerate(lower):
+        track_y[(k, "up", net)] = y + 0.6 + j * TRACK
+    first = y + 0.6 + (len(lower) + (1 if lower else 0)) * TRACK
+    for j, net in enumerate(upper):
+        track_y[(k, "down", net)] = first + j * TRACK
+    y += max(1.6, 0.6 + (len(lower) + len(upper) + (1 if lower and upper else 0)) * TRACK)
+    if k == len(rows):
+        break
+    kind, placed, pins = rows[k]
+    rail = y + max(base - cell.bounding_box()[0][1] for _, cell, _, base in placed)
+    rails.append(rail)
+    y = rail + max(cell.bounding_box()[1][1] - base for _, cell, _, base in placed) + 0.3
+height = max(y, bus[1] + 0.6 + cy1 - cy0 + 1.4)
+
+# RIGHT SIDE: SUPPLY STRAPS
+x_right = max(x + cell.bounding_box()[1][0] for _, placed, _ in rows for _, cell, x, _ in placed)
+strap_x = {"VIN": x_right + 1.5, "VSS": x_right + 3.0}
+for net, x in strap_x.items():
+    wire(top, "met2", [(x, bus[0]), (x, height)], STRAP)
+    label(top, net, "met2", x, height - 1.0)
+via(top, strap_x["VSS"], (bus[0] + bus[1]) / 2, "met2", "met4", 2, 2)
+
+# LAG CAPACITOR
+# The top plates join on met4 over the array's top edge and the bottom plates through the strips at the columns'
+# sides, brought below it to the ground bus, so no wire crosses a plate.
+cap = place(top, capacitor, -cx0, bus[1] + 0.6 - cy0)
+(cap_x0, cap_y0), (cap_x1, cap_y1) = cap.bounding_box()
+plates = shapes(cap, "met4")
+strips = [box for box in plates if box[3] - box[1] > 0.9 * (cap_y1 - cap_y0)]
+stubs = [box for box in plates if abs(box[3] - cap_y1) < 0.01 and box not in strips]
+for x0, y0, x1, y1 in stubs:
+    rect(top, "met4", x0, y1, x1, y1 + 0.7)
+rect(top, "met4", min(box[0] for box in stubs), cap_y1 + 0.6, lag_x + 0.3, cap_y1 + 1.4)
+wire(top, "met4", [(lag_x, cap_y1 + 1.0), (lag_x, track_y[(0, "down", "LAG")])], 0.6)
+via(top, lag_x, track_y[(0, "down", "LAG")], "met3", "met4")
+for x0, y0, x1, y1 in strips:
+    rect(top, "met4", x0, bus[1] - 0.1, x1, y0)
+rect(top, "met4", 0, bus[0], strap_x["VSS"] + 0.5, bus[1])
+
+# LAG RESISTOR
+res = place(top, resistor, res_x, rails[0] - res_base)
+dy = rails[0] - res_base
+for end in ("bottom", "top"):
+    for k in range(len(units) - 1):
+        if ends[end][k] == ends[end][k + 1] != "VSS":
+            x0, y0, _, y1 = pads[end][k]
+            _, _, x1, _ = pads[end][k + 1]
+            rect(top, "met1", res_x + x0, dy + y0, res_x + x1, dy + y1)
+ring_top = max(boxes(resistor, "li"), key=lambda box: box[3])
+for k, net in enumerate(ends["top"]):
+    if net == "VSS":
+        x0, y0, x1, y1 = pads["top"][k]
+        x = res_x + (x0 + x1) / 2
+        via(top, x, dy + (ring_top[1] + ring_top[3]) / 2, "li", "met1")
+        wire(top, "met1", [(x, dy + y1 - 0.2), (x, dy + (ring_top[1] + ring_top[3]) / 2)], x1 - x0)
+
+# ROWS: DEVICES, WELLS AND RAILS
+for k, (kind, placed, pins) in enumerate(rows):
+    rail = rails[k]
+    first = min(x + cell.bounding_box()[0][0] for _, cell, x, _ in placed)
+    for name, cell, x, base in placed:
+        place(top, cell, x, rail - base)
+        (bx0, by0), (bx1, by1) = cell.bounding_box()
+        ring = min(boxes(cell, "li"), key=lambda box: box[1])
+        ring_vias(x + ring[0], x + ring[2], rail)
+        # The kit draws the bottom gate pad of a short gate under met1's minimum area.
+        for x0, y0, x1, y1 in boxes(cell, "met1"):
+            if y1 < 0 and x1 - x0 < 0.083 / (y1 - y0):
+                half = 0.0425 / (y1 - y0) + 0.005
+                rect(top, "met1", x + (x0 + x1) / 2 - half, rail - base + y0, x + (x0 + x1) / 2 + half,
+                     rail - base + y1)
+    if kind == "pfet":
+        # One well over the row, so the devices' wells never stand closer than the well spacing.
+        bottom = min(rail - base + cell.bounding_box()[0][1] for _, cell, _, base in placed)
+        upper = max(rail - base + cell.bounding_box()[1][1] for _, cell, _, base in placed)
+        last = max(x + cell.bounding_box()[1][0] for _, cell, x, _ in placed)
+        top.add(gdstk.rectangle((first, bottom), (last, upper), 64, 20))
+    if k == 0:
+        first = res_x + rx0
+        ring = min(boxes(resistor, "li"), key=lambda box: box[1])
+        ring_vias(res_x + ring[0], res_x + ring[2], rail)
+    wire(top, "met1", [(first, rail), (strap_x[SUPPLY[kind]], rail)], RAIL)
+    via(top, strap_x[SUPPLY[kind]], rail, "met1", "met2", 2, 1)
+
+# STUBS
+# Each pin drops a via and runs on met2 to its net's track, or to the rail for the row's supply.
+spans = {}
+for k, (kind, placed, pins) in enumerate(rows):
+    rail = rails[k]
+    for net, x, dy, direction in pins:
+        y0 = rail + dy
+        via(top, x, y0, "met1", "met2")
+        if direction == "down" and net == SUPPLY[kind]:
+            wire(top, "met2", [(x, y0), (x, rail)])
+            via(top, x, rail, "met1", "met2")
+            continue
+        channel = k if direction == "down" else k + 1
+        y1 = track_y[(channel, direction, net)]
+        wire(top, "met2", [(x, y0), (x, y1)])
+        via(top, x, y1, "met2", "met3")
+        spans.setdefault((channel, direction, net), []).append(x)
+spans[(0, "down", "LAG")].append(lag_x)
+
+# TRACKS AND COLUMNS
+band = snap(x_rows + (x_right - x_rows - len(COLUMNS) * COLUMN) / 2)
+column_x = {net: band + j * COLUMN for j, net in enumerate(COLUMNS)}
+reach = {}
+for key, xs in spans.items():
+    channel, direction, net = key
+    y = track_y[key]
+    if net in strap_x:
+        xs.append(strap_x[net])
+        via(top, strap_x[net], y, "met2", "met3")
+    else:
+        reach.setdefault(net, []).append(y)
+        xs.append(column_x[net])
+    wire(top, "met3", [(min(xs), y), (max(xs), y)], WIDE)
+for net, ys in reach.items():
+    if len(ys) > 1 or net in PORTS:
+        x = column_x[net]
+        wire(top, "met4", [(x, min(ys)), (x, max(ys))])
+        for y in ys:
+            via(top, x, y, "met3", "met4")
+        if net in PORTS:
+            label(top, net, "met4", x, max(ys))
+
+print(f"{CELL}: {strap_x['VSS'] + STRAP / 2:.1f} by {height:.1f} um")
+write(library, CELL)

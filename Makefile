@@ -17,30 +17,36 @@ trim:
 gmid:
 	python3 -m stringtrim.gmid --out build/gmid --jobs $(JOBS)
 
-# design review cases, outside CI, one log per case in build/review
+# design review cases, outside CI, one log per case in build/review, on the extracted core
+# classab, fb_sweep and startup_branch read device currents inside the drawn cells, so they run on the schematic.
+SCHEMATIC_CASES := classab:tt fb_sweep:tt fb_sweep:ss fb_sweep:ff startup_branch:tt startup_branch:ss startup_branch:ff
 REVIEW_CASES := \
-  classab:tt fb_sweep:tt fb_sweep:ff poles:ss poles:ff wake_light:tt wake_light:ss \
-  startup_branch:tt startup_branch:ss startup_branch:ff \
+  poles:ss poles:ff wake_light:tt wake_light:ss \
   wakeup:ff_low_supply wakeup:ss_res_low wakeup:ff_res_high \
   loop_gain:ff_low_supply loop_gain:ss_res_low loop_gain:ff_res_high \
   startup:ff_low_supply startup:ss_res_low startup:ff_res_high ipd:ff_low_supply \
   trim:ss_res_low trim:ff_res_high
 
-review:
+review: gds
 	mkdir -p build/review
 	printf '%s\n' $(REVIEW_CASES) | tr ':' ' ' | xargs -P $(JOBS) -L 1 sh -c \
 	  'signoff sim review/review.toml $$0 --corner $$1 --out build/review/$$0_$$1 > build/review/$$0_$$1.log 2>&1 || echo "review case $$0 $$1 failed"'
+	printf '%s\n' $(SCHEMATIC_CASES) | tr ':' ' ' | xargs -P $(JOBS) -L 1 sh -c \
+	  'signoff sim review/review.toml $$0 --corner $$1 --schematic --out build/review/$$0_$$1 > build/review/$$0_$$1.log 2>&1 || echo "review case $$0 $$1 failed"'
 	signoff sim review/review.toml loop_gain --corner tt --at iload=0,1e-4 --out build/review/loop_gain_levels > build/review/loop_gain_levels.log 2>&1
 	grep -h "^[a-z_]* [a-z_]*[ :]" build/review/*.log
 
 # 30 fixed-seed mismatch samples at each corner where a row applies, outside CI
-mismatch:
+mismatch: gds
 	mkdir -p build
 	signoff sim review/mismatch.toml load_step wakeup loop_gain psrr iq --samples 30 -j $(JOBS) \
 	  --out build/mismatch > build/mismatch.log 2>&1; status=$$?; cat build/mismatch.log; exit $$status
 
-plots:
-	python3 -m stringtrim.plots --jobs $(JOBS)
+# datasheet plots at tt on the extracted core, and the drawn core from its GDS
+plots: gds
+	signoff extract $(CONFIG) $(DRAWN) --to build/extracted
+	python3 -m stringtrim.plots --jobs $(JOBS) --extracted build/extracted
+	python3 layout/picture.py
 
 pytest:
 	python3 -m pytest -q tests

@@ -12,7 +12,15 @@ tran 50n 300u
 * The wake overshoot bleeds through the string alone, so the window starts late.
 meas tran supply_current avg i(vsupply) from=250u to=300u
 meas tran vout_end avg v(VOUT) from=250u to=300u
-let iq_ua = -supply_current*1e6
-print iq_ua
+meas tran vout_early avg v(VOUT) from=250u to=275u
+meas tran vout_late avg v(VOUT) from=275u to=300u
+
+* An output still bleeding an overshoot leaves the pass device off, so that window prints no figure and the row fails.
+if abs(vout_late - vout_early) > 0.5m
+  echo "Error: the output has not settled in the quiescent window"
+else
+  let iq_ua = -supply_current*1e6
+  print iq_ua
+end
 .endc
 .end

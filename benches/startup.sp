@@ -18,10 +18,10 @@ resrramp esrramp 0 50m
 bloadramp VOUTRAMP 0 i = 1m*min(1, max(0, v(VOUTRAMP)/0.05))
 
 .control
-save @m.xdut.xcore.xamplifier.xbias.msky130_fd_pr__pfet_01v8_lvt[id] @m.xramped.xcore.xamplifier.xbias.msky130_fd_pr__pfet_01v8_lvt[id]
+save i(v.xdut.xcore.vbiasprobe) i(v.xramped.xcore.vbiasprobe)
 tran 10n 150u
-let bias = @m.xdut.xcore.xamplifier.xbias.msky130_fd_pr__pfet_01v8_lvt[id]
-let bias_ramp = @m.xramped.xcore.xamplifier.xbias.msky130_fd_pr__pfet_01v8_lvt[id]
+let bias = i(v.xdut.xcore.vbiasprobe)
+let bias_ramp = i(v.xramped.xcore.vbiasprobe)
 meas tran bias_final avg bias from=140u to=150u
 meas tran bias_ramp_final avg bias_ramp from=140u to=150u
 let bias_error = abs(bias/bias_final - 1) - 0.1

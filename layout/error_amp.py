@@ -18,11 +18,11 @@ ROWS = [
     ("nfet", [["xdetref", "xdetfb", "xoffwake", "xpull", "xdref", "xdfb", "xturn", "xnref", "xsinkp", "xoffnref"]]),
     ("pfet", [["xpmir", "xpush", "xoffmir", "xholdp"],
               ["dummy", "xfb1", "xref1", "xref2", "xfb2", "dummy"],
-              ["xfp", "xoffp", "xoffvbp"]]),
+              ["xfp", "xoffp", "xoffvbp", "xtop", "xsource"]]),
     ("pfet", [["xdetup", "xoffbias"],
               ["dummy", "xref3", "xfb3", "xfb4", "xref4", "dummy"],
               ["xrepp", "xrepfp"]]),
-    ("pfet", [["xtail1", "xtail2", "xbias", "xtail3", "xtail4", "xtop", "xfeedn", "xfeedr", "xsource"]]),
+    ("pfet", [["xtail1", "xtail2", "xbias", "xtail3", "xtail4", "xfeedn", "xfeedr"]]),
 ]
 DUMMY = "xref1"
 RESISTOR = "xrlag1"
@@ -30,8 +30,13 @@ CAPACITOR = "xclag1"
 SUPPLY = {"nfet": "VSS", "pfet": "VIN"}
 
 # COLUMNS (met4, left to right over the rows), which also order the tracks in a channel
-COLUMNS = ["LAG", "LAG5", "PRES", "PRED", "WAKE", "EN", "ENB", "X", "P", "SD", "GATE", "VR", "VBN", "NREF", "VBP",
+COLUMNS = ["GATE", "LAG", "LAG5", "PRES", "PRED", "WAKE", "EN", "ENB", "X", "P", "SD", "VR", "VBN", "NREF", "VBP",
            "VQ", "DETS", "DREF", "DFB", "PMIR", "INP", "INN", "TAIL", "IBIAS"]
+
+# GATE sees the full gain of the class-AB stage, so each fF from X or P to it costs about 1.7 degrees of margin at
+# 10 uA. Its column stands beside LAG, which the lag capacitor holds still, and its track runs last in a channel with
+# an empty track before it.
+QUIET = "GATE"
 
 # PITCHES AND CLEARANCES (um)
 TRACK = 0.8
@@ -90,7 +95,7 @@ def ring_vias(x0, x1, y):
 
 
 def order(net):
-    return (net in SUPPLY.values(), COLUMNS.index(net) if net in COLUMNS else len(COLUMNS), net)
+    return (net == QUIET, net in SUPPLY.values(), COLUMNS.index(net) if net in COLUMNS else len(COLUMNS), net)
 
 
 library = gdstk.Library()
@@ -188,9 +193,10 @@ for k, (lower, upper) in enumerate(channels):
     for j, net in enumerate(lower):
         track_y[(k, "up", net)] = y + 0.6 + j * TRACK
     first = y + 0.6 + (len(lower) + (1 if lower else 0)) * TRACK
+    spacer = 1 if QUIET in upper[1:] else 0
     for j, net in enumerate(upper):
-        track_y[(k, "down", net)] = first + j * TRACK
-    y += max(1.6, 0.6 + (len(lower) + len(upper) + (1 if lower and upper else 0)) * TRACK)
+        track_y[(k, "down", net)] = first + (j + (spacer if net == QUIET else 0)) * TRACK
+    y += max(1.6, 0.6 + (len(lower) + len(upper) + spacer + (1 if lower and upper else 0)) * TRACK)
     if k == len(rows):
         break
     kind, placed, pins = rows[k]

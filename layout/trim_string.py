@@ -19,7 +19,7 @@ NFET = device(library, "nfet_w0p42_l0p15_gate_bottom")
 PFET = device(library, "pfet_w0p42_l0p15_gate_top")
 INVERTER_PFET = device(library, "pfet_w0p84_l0p25_gate_top")
 FEEDFORWARD = device(library, "mim_w16p9_l16p9")
-SHUNT = device(library, "mim_w15p5_l15p5")
+SHUNT = device(library, "mim_w13p5_l13p5")
 
 # PITCHES (um)
 SHARED = 1.58    # tree columns, guard rings of neighbours coincide
@@ -325,13 +325,14 @@ for k in range(16):
     vline("met2", tap_x[k], y_p, y_tap_via)
 
 # CAPACITORS
-# Rotated so that each bottom-plate strip faces the string. Shunt below, feed-forward above.
+# Rotated so that each bottom-plate strip faces the string. Shunt below, feed-forward above, right edges aligned so
+# that the FB column lands on both top plates.
 string_right = halves["R"].bounding_box()[1][0]
 x_vout = string_right + 1.2
 cap_left = string_right + 3.0
 shunt_w, shunt_h = size(SHUNT)
 ff_w, ff_h = size(FEEDFORWARD)
-shunt = place(top, SHUNT, cap_left + shunt_w / 2, y_bottom + shunt_h / 2, rotation=3.141592653589793)
+shunt = place(top, SHUNT, cap_left + ff_w - shunt_w / 2, y_bottom + shunt_h / 2, rotation=3.141592653589793)
 feedforward = place(top, FEEDFORWARD, cap_left + ff_w / 2, y_bottom + shunt_h + 2.0 + ff_h / 2,
                     rotation=3.141592653589793)
 

@@ -21,7 +21,7 @@ RUNS = {
 }
 
 
-def deck(bench, parameters, vectors, output):
+def deck(bench, parameters, vectors, output, extracted):
     """The bench with its includes written in, every node saved, and its vectors written to a file."""
     path = ROOT / "benches" / f"{bench}.sp"
     text = path.read_text()
@@ -32,16 +32,19 @@ def deck(bench, parameters, vectors, output):
     text = text.replace(".endc", f"wrdata {output} {vectors}\n.endc")
     # The last .param wins, so the run's own values go after the bench's defaults.
     text = text.replace(".control", f"{parameters}\n.control", 1)
-    leaves = "\n".join(f".include {cell}" for cell in sorted((ROOT / "cells").glob("*.spice")) if cell != TOP)
+    # A drawn cell comes in as extracted when its netlist is in the extracted folder.
+    cells = [extracted / cell.name if extracted and (extracted / cell.name).exists() else cell
+             for cell in sorted((ROOT / "cells").glob("*.spice")) if cell != TOP]
+    leaves = "\n".join(f".include {cell}" for cell in cells)
     title, body = text.split("\n", 1)
     header = f".lib {LIBRARY} tt\n.option method=gear\n.temp 27\n.param vdd=1.8\n{leaves}\n"
     return f"{title}\n{header}{body}"
 
 
-def run(name, folder):
+def run(name, folder, extracted):
     bench, parameters, vectors = RUNS[name]
     output = folder / f"{name}.txt"
-    (folder / f"{name}.sp").write_text(deck(bench, parameters, vectors, output))
+    (folder / f"{name}.sp").write_text(deck(bench, parameters, vectors, output, extracted))
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or not output.exists() or re.search(r"(?m)^\s*Error", done.stdout + done.stderr):
@@ -49,25 +52,29 @@ def run(name, folder):
     return numpy.loadtxt(output)
 
 
-def draw(data, folder):
+def draw(data, folder, view):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
+    # The first wake from a long power-down, and the re-wake at 31 us after a 1 us sleep
     wake = data["wakeup"]
-    figure, axes = pyplot.subplots(2, 1, figsize=(6, 4.5), sharex=True)
-    axes[0].plot(wake[:, 0] * 1e6, wake[:, 1], label="VOUT")
-    axes[0].axhspan(wake[-1, 1] * 0.99, wake[-1, 1] * 1.01, color="0.85", label="1% band")
-    axes[0].set_ylabel("V")
-    axes[0].legend(loc="lower right")
-    axes[1].plot(wake[:, 0] * 1e6, wake[:, 3], label="GATE")
-    axes[1].plot(wake[:, 0] * 1e6, wake[:, 5], label="amplifier output X")
-    axes[1].plot(wake[:, 0] * 1e6, wake[:, 7], label="lag node")
-    axes[1].set_ylabel("V")
-    axes[1].set_xlabel("time (us), enable at 1 us, 1 mA load")
-    axes[1].legend(loc="upper right", fontsize=8)
-    axes[1].set_xlim(0, 10)
-    figure.suptitle("Wake-up, tt, 1.8 V, 27 C, schematic")
+    settled = wake[numpy.searchsorted(wake[:, 0], 29e-6), 1]
+    figure, axes = pyplot.subplots(2, 2, figsize=(8, 4.5), sharex="col", sharey="row")
+    for column, (start, stop, title) in enumerate(((0, 10, "from power-down"), (29, 40, "after a 1 us sleep"))):
+        axes[0, column].plot(wake[:, 0] * 1e6, wake[:, 1], label="VOUT")
+        axes[0, column].axhspan(settled * 0.99, settled * 1.01, color="0.85", label="1% band")
+        axes[0, column].set_title(title, fontsize=9)
+        axes[1, column].plot(wake[:, 0] * 1e6, wake[:, 3], label="GATE")
+        axes[1, column].plot(wake[:, 0] * 1e6, wake[:, 5], label="amplifier output X")
+        axes[1, column].plot(wake[:, 0] * 1e6, wake[:, 7], label="lag node")
+        axes[1, column].set_xlim(start, stop)
+        axes[1, column].set_xlabel("time (us), 1 mA load")
+    axes[0, 0].set_ylabel("V")
+    axes[1, 0].set_ylabel("V")
+    axes[0, 0].legend(loc="lower right", fontsize=8)
+    axes[1, 1].legend(loc="upper right", fontsize=8)
+    figure.suptitle(f"Wake-up, tt, 1.8 V, 27 C, {view}")
     figure.tight_layout()
     figure.savefig(folder / "wakeup.png", dpi=80)
 
@@ -80,7 +87,7 @@ def draw(data, folder):
     axes[1].set_xlabel("time (us)")
     axes[1].set_xlim(140, 320)
     axes[0].set_ylim(1150, 1250)
-    figure.suptitle("Load steps of 10 uA to 1 mA, tt, 1.8 V, 27 C, schematic")
+    figure.suptitle(f"Load steps of 10 uA to 1 mA, tt, 1.8 V, 27 C, {view}")
     figure.tight_layout()
     figure.savefig(folder / "load_step.png", dpi=80)
 
@@ -95,7 +102,7 @@ def draw(data, folder):
     axes[1].set_ylabel("phase (degrees)")
     axes[1].set_xlabel("frequency (Hz)")
     axes[0].legend()
-    figure.suptitle("Loop gain by Tian's method, tt, 1.8 V, 27 C, schematic")
+    figure.suptitle(f"Loop gain by Tian's method, tt, 1.8 V, 27 C, {view}")
     figure.tight_layout()
     figure.savefig(folder / "loop_gain.png", dpi=80)
 
@@ -103,15 +110,18 @@ def draw(data, folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the datasheet plots into doc/plots.")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--extracted", type=Path, help="folder of extracted cell netlists, from signoff extract")
     arguments = parser.parse_args(argv)
+    extracted = arguments.extracted.resolve() if arguments.extracted else None
+    view = "extracted core" if extracted else "schematic"
     work = ROOT / "build" / "plots"
     work.mkdir(parents=True, exist_ok=True)
     (work / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        data = dict(zip(RUNS, pool.map(lambda name: run(name, work), RUNS)))
+        data = dict(zip(RUNS, pool.map(lambda name: run(name, work, extracted), RUNS)))
     out = ROOT / "doc" / "plots"
     out.mkdir(parents=True, exist_ok=True)
-    draw(data, out)
+    draw(data, out, view)
     return 0
 
 

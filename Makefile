@@ -7,12 +7,13 @@ JOBS ?= $(shell nproc)
 
 .PHONY: sim trim gmid gds layout review mismatch plots test pytest signoff model
 
-# whole regulator as transistors at one corner
-sim:
+# whole regulator as transistors at one corner, with the core extracted
+sim: gds
 	signoff sim $(CONFIG) system --corner $(CORNER)
 
-trim:
-	python3 -m stringtrim.trim --seed $(SEED) --corner tt
+trim: gds
+	signoff extract $(CONFIG) $(DRAWN) --to build/extracted
+	python3 -m stringtrim.trim --seed $(SEED) --corner tt --extracted build/extracted
 
 gmid:
 	python3 -m stringtrim.gmid --out build/gmid --jobs $(JOBS)
@@ -21,7 +22,7 @@ gmid:
 # classab, fb_sweep and startup_branch read device currents inside the drawn cells, so they run on the schematic.
 SCHEMATIC_CASES := classab:tt fb_sweep:tt fb_sweep:ss fb_sweep:ff startup_branch:tt startup_branch:ss startup_branch:ff
 REVIEW_CASES := \
-  poles:ss poles:ff wake_light:tt wake_light:ss \
+  poles:ss poles:ff wake_light:tt wake_light:ss release_returns:tt release_returns:ss \
   wakeup:ff_low_supply wakeup:ss_res_low wakeup:ff_res_high \
   loop_gain:ff_low_supply loop_gain:ss_res_low loop_gain:ff_res_high \
   startup:ff_low_supply startup:ss_res_low startup:ff_res_high ipd:ff_low_supply \
@@ -39,7 +40,7 @@ review: gds
 # 30 fixed-seed mismatch samples at each corner where a row applies, outside CI
 mismatch: gds
 	mkdir -p build
-	signoff sim review/mismatch.toml load_step wakeup loop_gain psrr iq --samples 30 -j $(JOBS) \
+	signoff sim review/mismatch.toml load_step wakeup loop_gain psrr iq --corner tt,ss,ff --samples 30 -j $(JOBS) \
 	  --out build/mismatch > build/mismatch.log 2>&1; status=$$?; cat build/mismatch.log; exit $$status
 
 # datasheet plots at tt on the extracted core, and the drawn core from its GDS

@@ -93,16 +93,18 @@ xpredsw PRED WAKE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 xfloor VIN VBN LAG VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * CLASS-AB BIAS STACKS
-* VBN is the sink replica plus the floating NMOS replica, both at the output density
+* VBN is the sink replica, at the output density, plus the floating NMOS replica
 xrepn VR VR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrepfn VBN VBN VR VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrepfn VBN VBN VR VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * VBP is the source replica plus the floating PMOS replica
 xrepp VQ VQ VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrepfp VBP VBP VQ VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * FLOATING PAIR
-* 0.25 uA each at idle, at the density of their replicas
-xfn P VBN X VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* xfn runs at a quarter of its replica's W/L, so xfp carries 0.31 uA and xfn 0.19 uA at 10 uA. P then follows X with
+* little gain of its own. At equal density a mismatch draw could starve xfp, and P's gain of up to five from X doubled
+* the 10 uA crossover and left 30 degrees of margin. L 2 on both for matching.
+xfn P VBN X VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfp X VBP P VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * OUTPUT STAGE

@@ -40,11 +40,12 @@ def main():
             polygons = top.get_polygons(layer=layer[0], datatype=layer[1])
             shapes = [polygon.points + (x - x0, -y0) for polygon in polygons]
             axis.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=alpha))
-        axis.text(x + (x1 - x0) / 2, y1 - y0 + 3, f"{name}, {x1 - x0:.0f} by {y1 - y0:.0f} um", ha="center",
+        axis.text(x + (x1 - x0) / 2, -4, f"{name}, {x1 - x0:.0f} by {y1 - y0:.0f} um", ha="center", va="top",
                   fontsize=8)
         x += x1 - x0 + GAP
     axis.set_aspect("equal")
     axis.autoscale_view()
+    axis.set_ylim(bottom=-14)
     axis.set_xlabel("um")
     axis.set_title("Drawn core from build/layout, met1 to met4 and devices")
     figure.tight_layout()

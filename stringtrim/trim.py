@@ -362,7 +362,7 @@ def model_lines(corner):
     return lines
 
 
-def standalone(seed, corner, waveforms):
+def standalone(seed, corner, waveforms, extracted=None):
     folder = ROOT / "build" / "trim" / f"seed{seed}"
     folder.mkdir(parents=True, exist_ok=True)
     temp, vdd, _ = CORNERS[corner]
@@ -371,7 +371,9 @@ def standalone(seed, corner, waveforms):
                                                        f".param vdd={vdd}"]) + "\n")
     if not TOP.exists():
         raise SimulationError(f"no top netlist at {TOP}")
-    cells = sorted(cell for cell in (ROOT / "cells").glob("*.spice") if cell != TOP)
+    # A drawn cell comes in as extracted when its netlist is in the extracted folder.
+    cells = [extracted / cell.name if extracted and (extracted / cell.name).exists() else cell
+             for cell in sorted((ROOT / "cells").glob("*.spice")) if cell != TOP]
     netlist = folder / "netlist.spice"
     text = "\n".join(line for cell in cells for line in cell.read_text().splitlines() if line.strip() != ".end")
     netlist.write_text(text + "\n")
@@ -395,12 +397,14 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, help="mismatch seed; without it, signoff's environment is read")
     parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
     parser.add_argument("--waveforms", action="store_true", help="write VOUT, VIN and the load as text")
+    parser.add_argument("--extracted", type=Path, help="folder of extracted cell netlists, from signoff extract")
     arguments = parser.parse_args(argv)
     try:
         if arguments.seed is None:
             signoff()
         else:
-            standalone(arguments.seed, arguments.corner, arguments.waveforms)
+            extracted = arguments.extracted.resolve() if arguments.extracted else None
+            standalone(arguments.seed, arguments.corner, arguments.waveforms, extracted)
     except (SimulationError, ValueError) as error:
         print(f"trim: error: {error}", file=sys.stderr)
         return 1

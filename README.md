@@ -19,42 +19,53 @@ stringtrim_ldo is a 1.2 V low-dropout regulator hard macro in SKY130 for the alw
 
 ## Results
 
-All figures come from one run of `signoff run signoff/stringtrim_ldo.toml` on the schematic (transistors with junction areas and estimated wire loads, no layout yet). tt is 1.8 V and 27 C, ss is 1.5 V, -20 C with resistors and capacitors high, ff is 1.9 V, 85 C with resistors and capacitors low. The trim rows use 30 fixed-seed mismatch samples at each corner.
+All figures come from one run of `signoff run signoff/stringtrim_ldo.toml` on the extracted core: error_amp, beta_ref and trim_string as drawn and extracted (capacitance only), with pass_fet and power_down as schematics (junction areas, no layout in this release) and the estimated wire loads between blocks. tt is 1.8 V and 27 C, ss is 1.5 V, -20 C with resistors and capacitors high, ff is 1.9 V, 85 C with resistors and capacitors low. The trim rows use 30 fixed-seed mismatch samples at each corner, and the undershoot has a row of the project's own with 8 samples at ss.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Output at code 8, 10 uA and 1 mA, with ripple (V) | 1.164 to 1.236 | 1.207 to 1.211 | 1.203 to 1.208 | 1.208 to 1.211 |
-| Output after trim, 30 samples, 1.5 to 1.9 V, 10 uA and 1 mA (V) | 1.182 to 1.218 | 1.192 to 1.203 | 1.191 to 1.203 | 1.193 to 1.203 |
-| Output before trim at 27 C and 1.8 V, 30 samples (V) | printed | 1.182 to 1.232 | 1.180 to 1.232 | 1.183 to 1.232 |
-| Wake-up to 1% at 1 mA (us) | 10, stretch 4 at ss | 2.12 | 3.91 | 2.61 |
-| Undershoot, 10 uA to 1 mA (mV) | 80 | 44.7 | 63.1 | 40.7 |
-| Phase margin at 10 uA and 1 mA (degrees) | 45 | 70.2, 73.6 | 74.7, 75.1 | 66.7, 73.4 |
-| Ripple rejection at 10 kHz, 1.5 V, 1 mA (dB) | 36 | 40.4 | 38.4 | 41.2 |
-| Quiescent current, no load (uA) | 30, stretch 15 | 13.5 | | |
-| Power-down current (nA) | 200 | | | 15.8 |
-| Reference start after enable or input ramp (us) | 2 | 0.39 | 0.44 | 0.37 |
+| Output after trim, 30 samples, 1.5 to 1.9 V, 10 uA and 1 mA (V) | 1.182 to 1.218 | 1.192 to 1.204 | 1.184 to 1.208 | 1.192 to 1.204 |
+| Output before trim at 27 C and 1.8 V, 30 samples (V) | printed | 1.185 to 1.226 | 1.183 to 1.227 | 1.185 to 1.226 |
+| Wake-up to 1% at 1 mA, worst of six wakes (us) | 10, stretch 4 at ss | 3.21 | 6.06, stretch missed | 1.71 |
+| Undershoot, 10 uA to 1 mA (mV) | 80 | 34.0 | 38.0 | 31.1 |
+| Undershoot at ss, 8 mismatch samples (mV) | 80 | | 41.9 | |
+| Phase margin at 10 uA and 1 mA (degrees) | 45 | 62.1, 63.2 | 73.9, 61.8 | 57.0, 63.6 |
+| Ripple rejection at 10 kHz, 1.5 V, 1 mA (dB) | 36 | 40.2 | 37.9 | 41.1 |
+| Quiescent current, no load (uA) | 30, stretch 15 | 13.6 | | |
+| Power-down current (nA) | 200 | | | 16.1 |
+| Reference start after enable or input ramp (us) | 2 | 0.33 | 0.39 | 0.30 |
 | Model against transistors, undershoot (%) | 15 | open, the model is not built yet | | |
 
-The datasheet in doc/ has the ports, the operating points and the plots. The design review table sits beside it, and each design failure met so far has a short design note.
+Each drawn cell also has a configuration of kind analog (signoff/error_amp.toml, signoff/beta_ref.toml, signoff/trim_string.toml) with zero DRC errors, an LVS match and one row of the project's own on that cell alone, with its next stage as load.
+
+| Cell | Own row | Limit | Worst, extracted |
+|---|---|---|---|
+| error_amp | class-AB sink at wake, FB at 0 V (uA) | at least 125 | 139.6 at ss |
+| beta_ref | bias current into the amplifier's bias diode (uA) | 0.32 to 0.74 | 0.359 at ss, 0.678 at ff |
+| trim_string | tap error from the designed table (%) | at most 0.1 | 0.018 at ff |
+
+The planted fault lag_floor_on_vr is not caught on the extracted core and stays in signoff/pending as a listed miss, beside the model's items. The datasheet in doc/ has the ports, the operating points, the layout and the plots. The design review table sits beside it, and each design failure met so far has a short design note.
 
 ## Running it
 
-The PDK is expected under $PDK_ROOT (sky130A), with ngspice 45 and `signoff` on the path. Python 3.11 needs the packages in requirements.txt (matplotlib too, for `make plots`).
+The PDK is expected under $PDK_ROOT (sky130A), with ngspice 45, Magic, netgen, KLayout and `signoff` on the path. Python 3.11 needs the packages in requirements.txt (matplotlib too, for `make plots`).
 
 ```
-make sim CORNER=tt      # the whole regulator as transistors, VOUT at 1 mA and 10 uA
-make test               # gm/ID tables, pytest and signoff run on each configuration
+make sim CORNER=tt      # the whole regulator at one corner, VOUT at 1 mA and 10 uA
+make layout             # the drawn core, then signoff run on the three cells and the top
+make test               # gm/ID tables, pytest, the drawn core and signoff run on each configuration
 ```
 
 `signoff` is a tool this project needs: it runs the benches at every corner and judges each figure against the specification. Only SIGNOFF PASS, the last line of its output, is signed off. While a row or part stands in signoff/pending the verdict is SIGNOFF OPEN.
 
-Other targets are `make trim SEED=7` (trims mismatch draw 7 at tt and prints VOUT before and after), `make gmid` (gm/ID tables in build/gmid), `make review` (the design review cases, outside CI) and `make plots` (the datasheet plots in doc/plots, drawn by stringtrim/plots.py). `make layout` and `make model` are not built yet.
+`make sim` and `make trim SEED=7` run on the extracted core once `make gds` has drawn it. `make trim` trims mismatch draw 7 at tt and prints VOUT before and after. Other targets are `make gds` (the drawn core in build/layout, from the kit's Magic device generators and the scripts in layout/), `make gmid` (gm/ID tables in build/gmid), `make review` and `make mismatch` (the design review cases and the 30-sample mismatch record, outside CI) and `make plots` (the datasheet plots and the layout picture in doc/plots, drawn by stringtrim/plots.py and layout/picture.py). `make model` is not built yet.
 
 ## Repository
 
 | Folder | Holds |
 |---|---|
 | cells/ | one subcircuit a file, and the top netlist stringtrim_ldo.spice |
+| layout/ | device lists, the Magic device step and one gdstk script a drawn cell |
 | benches/ | ngspice decks, with the shared source and load fixture |
 | stringtrim/ | Python: trim program, gm/ID tables, plots |
 | signoff/ | configuration, the copy of the locked limits, the pending list |

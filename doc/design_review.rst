@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, and again when the re-wake hold, the layout and the mismatch run changed it. Findings R1 to R9 come from those two readings. C1 to C5 were found later by measurement and are kept here with the same columns.
+The plan was reviewed before any circuit existed, and again when the re-wake hold, the layout and the mismatch run changed it. Findings R1 to R9 come from those two readings. C1 to C6 were found later by measurement and are kept here with the same columns.
 
 Each row gives the failing case, its severity, the fix and the check that closes it, with the figure it gave on the current design. Rows and faults run in ``signoff run signoff/stringtrim_ldo.toml`` or in the block configurations signoff/error_amp.toml, signoff/beta_ref.toml and signoff/trim_string.toml. Review cases run with ``make review`` (configuration review/review.toml, outside CI). Unless a row says schematic, its figure comes from the extracted core: error_amp, beta_ref and trim_string as drawn and extracted (capacitance only), pass_fet and power_down as schematics with the wire loads between blocks.
 
@@ -20,25 +20,25 @@ Each row gives the failing case, its severity, the fix and the check that closes
      - high
      - N = 40, idle near 5 uA, every pole budgeted at both loads.
      - Row phase_margin at every corner. Review cases classab (tt, schematic) and loop_gain at no load and 100 uA (tt).
-     - Sink 5.09, 5.29, 6.98 and 31.1 uA and source 5.06, 4.99, 4.15 and 2.99 uA at no load, 10 uA, 100 uA and 1 mA. f_c 142, 341, 380 and 1120 kHz with 62.1, 62.1, 73.0 and 63.2 degrees at the same loads. The worst row figure is 57.0 degrees (ff, 10 uA).
+     - Sink 3.87, 4.14, 6.26 and 31.0 uA and source 3.84, 3.84, 3.43 and 2.92 uA at no load, 10 uA, 100 uA and 1 mA. f_c 95, 214, 297 and 1113 kHz with 65.8, 72.2, 77.0 and 63.1 degrees at the same loads. The worst row figure is 61.3 degrees (ss, 1 mA). See C6 for the spread under mismatch.
    * - R2
      - The pole budget could not give 45 degrees at ff 85 C with res low, and G_mid moves with the resistor corner.
      - high
      - Margin budgeted as a sum over every pole at its worst corner. Compensated FB divider.
      - Row phase_margin at ff and ss. Review cases poles (ss, ff).
-     - Gate pole 3.18 MHz at ss and 2.55 MHz at ff, against f_c of 195 and 427 kHz at 10 uA. At 10 MHz the divider reads 1.50 dB (ss) and 0.36 dB (ff) over its DC ratio, with the amplifier input grounded for AC.
+     - Gate pole 3.38 MHz at ss and 2.54 MHz at ff, against f_c of 109 and 296 kHz at 10 uA. At 10 MHz the divider reads 1.50 dB (ss) and 0.37 dB (ff) over its DC ratio, with the amplifier input grounded for AC.
    * - R3
      - With a plain mirror, the first stage can't drive the sink when FB starts at 0 V.
      - high
      - Symmetrical first stage, output reaching within two Vdsat of VIN.
      - Row wake_sink of signoff/error_amp.toml (at least 125 uA) on the extracted amplifier. Row wakeup at every corner. Review case fb_sweep (tt, ss, ff, schematic).
-     - Sink 253.1, 139.6 and 210.0 uA at tt, ss and ff on the extracted amplifier, and 253.7, 139.6 and 213.0 uA on the schematic. See C3.
+     - Sink 241.5, 137.3 and 203.6 uA at tt, ss and ff on the extracted amplifier, and 242.1, 137.3 and 203.6 uA on the schematic. See C3.
    * - R4
      - The lag capacitor winds up during the wake slew and unwinds slowly.
      - high
      - A saturation detector holds the lag node near its idle level whenever an input device starves.
      - Row wakeup at every corner. Review case wake_light (tt, ss).
-     - First wake at 1 mA settles in 3.21, 6.06 and 1.71 us at tt, ss and ff (see C5 for ss). At 10 uA the wake overshoots 12.4 mV (tt) and 6.5 mV (ss) and is within 1% after 1.85 and 2.69 us.
+     - First wake at 1 mA settles in 3.68, 6.60 and 1.80 us at tt, ss and ff (see C5 for ss). At 10 uA the wake overshoots 10.0 mV (tt) and 7.5 mV (ss) and is within 1% after 1.42 and 2.88 us.
    * - R5
      - The reference start-up branch conducts in power-down.
      - medium
@@ -56,7 +56,7 @@ Each row gives the failing case, its severity, the fix and the check that closes
      - high
      - layout/error_amp.py takes each device's nets from cells/error_amp.spice, so a schematic patch reaches the drawn amplifier when the fault's build runs ``make gds``. The beta_ref and trim_string scripts draw their wiring by hand, so a fault there, like a slip in the drawing itself, patches the layout script.
      - Faults check of signoff/stringtrim_ldo.toml and signoff/error_amp.toml. ``make gds`` rather than ``make layout``, which would run the whole sign-off inside the fault's copy.
-     - lag_hold_enables_swapped is caught by phase_margin (-10.7 to -2.1 degrees at every corner and load). pair_dummy_gate_on_inn, a layout fault, is caught by lvs. lag_floor_on_vr is not caught and stays listed in signoff/pending (38.3 mV worst undershoot against 32.4 mV without it).
+     - lag_hold_enables_swapped is caught by phase_margin (-10.7 to 2.2 degrees over the corners and loads). pair_dummy_gate_on_inn, a layout fault, is caught by lvs. lag_floor_on_vr is not caught and stays listed in signoff/pending (46.8 mV worst undershoot against 39.6 mV without it).
    * - R8
      - A MIM drawn with its bottom plate on LAG fails LVS, since the netlist takes the top plate first.
      - medium
@@ -68,54 +68,43 @@ Each row gives the failing case, its severity, the fix and the check that closes
      - medium
      - A row of the project's own, load_step.undershoot_mv at most 80 mV at ss with 8 fixed-seed samples, and ``make mismatch`` with 30.
      - Row undershoot_mismatch in CI. ``make mismatch``.
-     - Worst of 8 samples 41.9 mV (ss, sample 6). Worst of 30 in the table below.
+     - Worst of 8 samples 53.4 mV (ss, sample 5). Worst of 30 in the table below.
    * - C1
      - A load step 5 to 50 us after a release finds the lag node wound down and undershoots about 140 mV.
      - high
      - An always-on follower floors the lag node about 0.17 V below idle. load_step adds returns 5 us and 30 us after a release.
      - Row undershoot at every corner. Review case release_returns (tt, ss) adds returns 60, 100 and 200 us after a release.
-     - Worst undershoot 34.0, 38.0 and 31.1 mV at tt, ss and ff, from the return 5 us after a release. Returns 60 to 200 us after a release: see below.
+     - Worst undershoot 36.0, 41.1 and 32.9 mV at tt, ss and ff, from the return 5 us after a release. Returns 60 to 200 us after a release undershoot 27.5 mV at tt and 36.0 mV at ss, the same as from a settled 10 uA, with the lag node back at 0.493 and 0.536 V.
    * - C2
      - Re-wake after a 2 us sleep took 10.2 us at ss, because the lag node drained into the clamped amplifier output.
      - high
      - The lag node is held through a sleep by a transmission gate in series with R_lag.
      - Row wakeup, whose bench wakes from a long power-down and again after sleeps of 1, 2, 3, 5 and 10 us.
-     - At ss the six wakes settle in 6.06, 0.54, 0.77, 1.63, 3.42 and 4.81 us. At tt the worst is 3.21 us and at ff 1.71 us, both from the long power-down.
+     - At ss the six wakes settle in 6.60, 0.55, 0.81, 1.73, 3.46 and 4.88 us. At tt the worst is 3.68 us and at ff 1.80 us, both from the long power-down.
    * - C3
      - The wake sink at ss was 119 uA against the 125 uA budget (row wake_sink).
      - medium
      - The limiting cascode xlimit goes from W 2 to W 3.
      - Row wake_sink of signoff/error_amp.toml.
-     - 139.6 uA at ss. See the note on the wake sink at ss.
+     - 137.3 uA at ss. See the note on the wake sink at ss.
    * - C4
      - On the first extracted run the phase margin fell to 47.2 degrees at ff and 10 uA, because 7.4 fF from P and 3.1 fF from X to GATE are multiplied by the class-AB gain.
      - high
      - GATE column beside LAG, GATE track last in each channel with an empty track before it, and the source device beside the floating pair.
      - Row phase_margin at every corner.
-     - 57.0 degrees worst (ff, 10 uA). See the note on GATE coupling.
+     - 57.0 degrees worst (ff, 10 uA) after the layout change, 67.9 degrees with C6 as well. See the note on GATE coupling.
    * - C5
      - The drawn FB net left the divider under-compensated, so a wake at no load overshot to 1.258 V at tt and the iq bench read an output still bleeding that overshoot.
      - medium
      - Shunt MIM from 15.5 to 13.5 um. The iq bench prints no figure unless its window has settled.
      - Rows quiescent_current and wakeup. Review case poles.
-     - No-load wake peaks at 1.224 V, iq 13.6 uA. The first wake at ss now takes 6.06 us, so the 4 us stretch row is missed there. See the note on divider compensation.
-
-Returns after a release
------------------------
-
-Review case release_returns, extracted core.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - 60 us after
-     - 100 us after
-     - 200 us after
-   * - tt
-     - RETURNS_TT
-   * - ss
-     - RETURNS_SS
+     - No-load wake peaks at 1.224 V and iq reads a settled window. The first wake at ss now takes 6.60 us, so the 4 us stretch row is missed there. See the note on divider compensation.
+   * - C6
+     - The first ``make mismatch`` run gave 30.0 degrees at tt and 10 uA in one of 30 samples, since a draw that starves xfp lets P swing several times as far as X and doubles the crossover.
+     - high
+     - xfn at a quarter of its replica's W/L (W 1 L 2 against W 4 L 2), so most of the floating current flows in xfp.
+     - ``make mismatch``, loop_gain at both loads.
+     - On the schematic at tt the worst of 30 samples went from 33.1 to 69.9 degrees. The record on the extracted core is in the table below. See the note on the floating pair split.
 
 Range crossings
 ---------------
@@ -131,18 +120,18 @@ Each block's shortest bench ran once at the crossings that the specification's r
      - Reference start
      - Trimmed output
    * - ff, 85 C, 1.5 V in, res low
-     - 2.55 us
-     - 65.3 degrees (f_c 312 kHz)
+     - 2.64 us
+     - 72.0 degrees (f_c 209 kHz)
      - 0.32 us
      -
    * - ss, -20 C, 1.5 V in, res low
-     - 3.95 us
-     - 70.9 degrees (f_c 246 kHz)
+     - 4.01 us
+     - 74.2 degrees (f_c 135 kHz)
      - 0.33 us
      - 1.193 to 1.200 V, code 6
    * - ff, 85 C, 1.9 V in, res high
-     - 3.21 us
-     - 58.5 degrees (f_c 366 kHz)
+     - 3.37 us
+     - 70.1 degrees (f_c 252 kHz)
      - 0.36 us
      - 1.195 to 1.202 V, code 6
 
@@ -158,7 +147,7 @@ MISMATCH_TABLE
 Open points
 -----------
 
-- The first wake at ss, 1 mA, takes 6.06 us, so the 4 us stretch row is missed there. The lag preset sits between the light-load and full-load lag levels, and the rest of the error decays with the lag time constant.
-- The floor follower no longer changes any row, and its planted fault stays uncaught.
+- The first wake at ss, 1 mA, takes 6.60 us, so the 4 us stretch row is missed there. The lag preset sits between the light-load and full-load lag levels, and the rest of the error decays with the lag time constant.
+- The floor follower no longer changes any row by more than 7 mV, and its planted fault stays uncaught.
 - The pass-to-replica ratio is 29 to 43 rather than 40 (see the note on the pass ratio).
 - The reference starts from a capacitive kick on the enable edge or the supply ramp. Should the core stop while both stay high, nothing restarts it until EN toggles.

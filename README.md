@@ -23,15 +23,15 @@ All figures come from one run of `signoff run signoff/stringtrim_ldo.toml` on th
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Output at code 8, 10 uA and 1 mA, with ripple (V) | 1.164 to 1.236 | 1.207 to 1.211 | 1.203 to 1.208 | 1.208 to 1.211 |
-| Output after trim, 30 samples, 1.5 to 1.9 V, 10 uA and 1 mA (V) | 1.182 to 1.218 | 1.192 to 1.204 | 1.184 to 1.208 | 1.192 to 1.204 |
-| Output before trim at 27 C and 1.8 V, 30 samples (V) | printed | 1.185 to 1.226 | 1.183 to 1.227 | 1.185 to 1.226 |
-| Wake-up to 1% at 1 mA, worst of six wakes (us) | 10, stretch 4 at ss | 3.21 | 6.06, stretch missed | 1.71 |
-| Undershoot, 10 uA to 1 mA (mV) | 80 | 34.0 | 38.0 | 31.1 |
-| Undershoot at ss, 8 mismatch samples (mV) | 80 | | 41.9 | |
-| Phase margin at 10 uA and 1 mA (degrees) | 45 | 62.1, 63.2 | 73.9, 61.8 | 57.0, 63.6 |
-| Ripple rejection at 10 kHz, 1.5 V, 1 mA (dB) | 36 | 40.2 | 37.9 | 41.1 |
-| Quiescent current, no load (uA) | 30, stretch 15 | 13.6 | | |
+| Output at code 8, 10 uA and 1 mA, with ripple (V) | 1.164 to 1.236 | 1.207 to 1.210 | 1.203 to 1.207 | 1.207 to 1.211 |
+| Output after trim, 30 samples, 1.5 to 1.9 V, 10 uA and 1 mA (V) | 1.182 to 1.218 | 1.193 to 1.204 | 1.192 to 1.205 | 1.192 to 1.204 |
+| Output before trim at 27 C and 1.8 V, 30 samples (V) | printed | 1.192 to 1.232 | 1.192 to 1.232 | 1.193 to 1.232 |
+| Wake-up to 1% at 1 mA, worst of six wakes (us) | 10, stretch 4 at ss | 3.68 | 6.60, stretch missed | 1.80 |
+| Undershoot, 10 uA to 1 mA (mV) | 80 | 36.0 | 41.1 | 32.9 |
+| Undershoot at ss, 8 mismatch samples (mV) | 80 | | 53.4 | |
+| Phase margin at 10 uA and 1 mA (degrees) | 45 | 72.2, 63.1 | 77.9, 61.3 | 67.9, 63.9 |
+| Ripple rejection at 10 kHz, 1.5 V, 1 mA (dB) | 36 | 40.4 | 38.1 | 41.1 |
+| Quiescent current, no load (uA) | 30, stretch 15 | 12.4 | | |
 | Power-down current (nA) | 200 | | | 16.1 |
 | Reference start after enable or input ramp (us) | 2 | 0.33 | 0.39 | 0.30 |
 | Model against transistors, undershoot (%) | 15 | open, the model is not built yet | | |
@@ -40,7 +40,7 @@ Each drawn cell also has a configuration of kind analog (signoff/error_amp.toml,
 
 | Cell | Own row | Limit | Worst, extracted |
 |---|---|---|---|
-| error_amp | class-AB sink at wake, FB at 0 V (uA) | at least 125 | 139.6 at ss |
+| error_amp | class-AB sink at wake, FB at 0 V (uA) | at least 125 | 137.3 at ss |
 | beta_ref | bias current into the amplifier's bias diode (uA) | 0.32 to 0.74 | 0.359 at ss, 0.678 at ff |
 | trim_string | tap error from the designed table (%) | at most 0.1 | 0.018 at ff |
 

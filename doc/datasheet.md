@@ -18,18 +18,18 @@ Code k sets the output error to -3.0% + 0.4% k, so code 0 is the lowest output, 
 ## Operation
 
 - The first stage is a pfet_01v8_lvt pair at 1 uA a side with three mirrors, so its output X swings within two Vdsat of either rail whatever FB is. A 375 kOhm and 16.4 pF lag network from X to VSS sets the mid-band gain.
-- X drives a Monticelli floating class-AB stage idling at 5 uA. Its sink current flows through the diode-connected replica in pass_fet, and the 40 pass units carry about 36 times that current (the ratio falls with VIN - VOUT, as the design note on the pass ratio explains).
-- A cascode gated by VBN limits the sink at wake to 250 uA at tt and 140 uA at ss, so the output ramps at 5 to 9 mA.
+- X drives a Monticelli floating class-AB stage idling at 4 uA. Its sink current flows through the diode-connected replica in pass_fet, and the 40 pass units carry about 36 times that current (the ratio falls with VIN - VOUT, as the design note on the pass ratio explains).
+- A cascode gated by VBN limits the sink at wake to 240 uA at tt and 137 uA at ss, so the output ramps at 5 to 9 mA.
 - A saturation detector raises WAKE when either input device starves. While it is high, the lag node is held near its idle level, so the lag capacitor neither winds up at wake nor unwinds slowly after it.
 - A transmission gate in series with the lag resistor opens while EN is low, so the lag capacitor keeps its charge through a short sleep and the next wake starts from the operating level.
 - The beta-multiplier reference (0.5 uA at tt) starts from a kick through a 50 fF MIM on the enable edge, and its start-up branch draws no static current.
 
 | Operating point at tt, 1.8 V (review case classab, schematic) | No load | 10 uA | 100 uA | 1 mA |
 |---|---|---|---|---|
-| Class-AB sink (uA) | 5.09 | 5.29 | 6.98 | 31.1 |
-| Class-AB source (uA) | 5.06 | 4.99 | 4.15 | 2.99 |
-| Amplifier output X (V) | 0.494 | 0.495 | 0.508 | 0.577 |
-| VOUT at code 8 (V) | 1.2107 | 1.2106 | 1.2098 | 1.2071 |
+| Class-AB sink (uA) | 3.87 | 4.14 | 6.26 | 31.0 |
+| Class-AB source (uA) | 3.84 | 3.84 | 3.43 | 2.92 |
+| Amplifier output X (V) | 0.482 | 0.485 | 0.503 | 0.578 |
+| VOUT at code 8 (V) | 1.2105 | 1.2103 | 1.2093 | 1.2069 |
 
 ## Performance
 
@@ -37,23 +37,23 @@ From `signoff run signoff/stringtrim_ldo.toml` on the extracted core. The last c
 
 | Figure | tt | ss | ff | Worst of 30 samples |
 |---|---|---|---|---|
-| Crossover at 10 uA and 1 mA (kHz) | 341, 1120 | 195, 1066 | 427, 1130 | MISMATCH_FC |
-| Phase margin at 10 uA and 1 mA (degrees) | 62.1, 63.2 | 73.9, 61.8 | 57.0, 63.6 | MISMATCH_PM |
-| Wake-up to 1% at 1 mA, worst of six wakes (us) | 3.21 | 6.06 | 1.71 | MISMATCH_WAKE |
-| Worst undershoot of three 10 uA to 1 mA steps (mV) | 34.0 | 38.0 | 31.1 | MISMATCH_UNDERSHOOT |
-| Ripple rejection at 10 kHz, 1.5 V, 1 mA (dB) | 40.2 | 37.9 | 41.1 | MISMATCH_PSRR |
-| Quiescent current, no load (uA) | 13.6 | 9.0 | 19.1 | MISMATCH_IQ |
+| Crossover at 10 uA and 1 mA (kHz) | 214, 1113 | 109, 1062 | 296, 1121 | MISMATCH_FC |
+| Phase margin at 10 uA and 1 mA (degrees) | 72.2, 63.1 | 77.9, 61.3 | 67.9, 63.9 | MISMATCH_PM |
+| Wake-up to 1% at 1 mA, worst of six wakes (us) | 3.68 | 6.60 | 1.80 | MISMATCH_WAKE |
+| Worst undershoot of three 10 uA to 1 mA steps (mV) | 36.0 | 41.1 | 32.9 | MISMATCH_UNDERSHOOT |
+| Ripple rejection at 10 kHz, 1.5 V, 1 mA (dB) | 40.4 | 38.1 | 41.1 | MISMATCH_PSRR |
+| Quiescent current, no load (uA) | 12.4 | 8.2 | 17.5 | MISMATCH_IQ |
 | Power-down current (nA) | 0.40 | 0.24 | 16.1 | |
 | Reference start after enable (us) | 0.33 | 0.39 | 0.30 | |
-| Output at code 8, 10 uA and 1 mA (V) | 1.207 to 1.211 | 1.203 to 1.208 | 1.208 to 1.211 | |
-| Output after trim, 30 samples (V) | 1.192 to 1.204 | 1.184 to 1.208 | 1.192 to 1.204 | |
-| Output before trim, 30 samples (V) | 1.185 to 1.226 | 1.183 to 1.227 | 1.185 to 1.226 | |
+| Output at code 8, 10 uA and 1 mA (V) | 1.207 to 1.210 | 1.203 to 1.207 | 1.207 to 1.211 | |
+| Output after trim, 30 samples (V) | 1.193 to 1.204 | 1.192 to 1.205 | 1.192 to 1.204 | |
+| Output before trim, 30 samples (V) | 1.192 to 1.232 | 1.192 to 1.232 | 1.193 to 1.232 | |
 
 The quiescent current at ss and ff and the power-down current at tt and ss, which the specification does not set, come from `signoff sim` of the iq and ipd benches at those corners on the extracted core.
 
-The wake row's limit is 10 us at every corner and its stretch 4 us at ss. The first wake at ss, from a long power-down, misses the stretch: the slew ends 1.4% under the final output and the rest settles with the lag time constant (see the design note on divider compensation). Re-wakes after sleeps of 1 to 10 us take 0.45 to 4.81 us.
+The wake row's limit is 10 us at every corner and its stretch 4 us at ss. The first wake at ss, from a long power-down, misses the stretch: the slew ends 1.4% under the final output and the rest settles with the lag time constant (see the design note on divider compensation). Re-wakes after sleeps of 1 to 10 us take 0.46 to 4.88 us.
 
-The spread before trim has a sigma of about 10.5 mV at the output. Most of it is the offset of the input pair, whose pfet_01v8_lvt devices have a threshold mismatch coefficient of 10.9 mV um. The trim leaves at most 1.33% of error over supply, load and temperature, against the 1.5% of the specification. The worst case is ss at 1.5 V in and 1 mA, where the drop across the pass device is only 0.32 V.
+The spread before trim has a sigma of about 10 mV at the output (9.7 to 10.1 mV over the corners). Most of it is the offset of the input pair, whose pfet_01v8_lvt devices have a threshold mismatch coefficient of 10.9 mV um. The trim leaves at most 0.68% of error over supply, load and temperature, against the 1.5% of the specification.
 
 ## Layout
 
@@ -61,7 +61,7 @@ The three core cells are drawn by short gdstk scripts in layout/ from the kit's 
 
 | Cell | Size (um) | Area (um2) | Matching | Own row (worst, extracted) |
 |---|---|---|---|---|
-| error_amp | 170 by 121 | 20855 | input pair in two rows, ABBA over BAAB with a VIN dummy at each end | wake sink at least 125 uA: 139.6 uA at ss |
+| error_amp | 170 by 121 | 20855 | input pair in two rows, ABBA over BAAB with a VIN dummy at each end | wake sink at least 125 uA: 137.3 uA at ss |
 | beta_ref | 66 by 25 | 1682 | the K = 4 units around xn1, interdigitated mirror | bias current 0.32 to 0.74 uA: 0.359 uA at ss |
 | trim_string | 68 by 95 | 6495 | R_top and R_bot units alternating, a dummy at each end | tap error within 0.1%: 0.018% at ff |
 

@@ -14,7 +14,7 @@ The iq bench now prints no figure when the output moves by more than 0.5 mV betw
 
 ## Wake at ss after the fix
 
-The same change took the first wake at ss, 1 mA, from 3.15 to 6.06 us. The 10 us wakeup row still holds, but the 4 us stretch row at ss is missed (signoff run of signoff/stringtrim_ldo.toml on the extracted core).
+The same change took the first wake at ss, 1 mA, from 3.15 to 6.06 us, and 6.60 us after the floating pair change that followed. The 10 us wakeup row still holds, but the 4 us stretch row at ss is missed (signoff run of signoff/stringtrim_ldo.toml on the extracted core).
 
 - The slew ends when WAKE falls, with the output at 1.185 V, 1.4% under its final value, and the lag node at 0.61 V against its 1 mA level of 0.634 V. The rest of the error decays with the lag time constant of about 6 us.
 - With the shunt at 15.5 um the lagging divider carried the ramp on into the band, so the earlier 3.15 us came from that error.

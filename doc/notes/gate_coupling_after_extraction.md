@@ -16,4 +16,4 @@ At 10 uA the replica holds GATE at about 250 kOhm, so the class-AB stage has a g
 
 In layout/error_amp.py the GATE column now stands next to LAG, which the lag capacitor holds still, and its track runs last in each channel with an empty track before it. xtop and xsource moved into the third row beside xfp, so P and GATE span three rows instead of five. P to GATE fell from 7.4 to 1.7 fF and X to GATE from 3.1 to 0.5 fF.
 
-Loop gain on the extracted core then gave 61.5 and 63.1 degrees at tt and 56.6 and 63.5 degrees at ff, at 10 uA and 1 mA (signoff sim with only error_amp extracted). What remains is the capacitance of the X and P wires themselves: with R_lag at 375 kOhm, the 35 fF of wire on X moves the X pole from about 8 to 5 MHz, which costs about 4 degrees at 1 mA, as the budget correction in the design review expected.
+The signoff run of signoff/stringtrim_ldo.toml on the extracted core then gave 62.1 and 63.2 degrees at tt and 57.0 and 63.6 degrees at ff, at 10 uA and 1 mA. The floating pair change that followed (see its note) lowered the 10 uA crossover and raised those to 72.2 and 67.9 degrees at 10 uA. What remains is the capacitance of the X and P wires themselves: with R_lag at 375 kOhm, the 35 fF of wire on X moves the X pole from about 8 to 5 MHz, which costs about 4 degrees at 1 mA, as the budget correction in the design review expected.

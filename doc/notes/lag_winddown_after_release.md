@@ -9,3 +9,7 @@ The release leaves the output about 30 mV high, and only the 11 uA of load and s
 ## Fix
 
 An always-on nfet_01v8_lvt follower from VBN (W 0.42, L 8) floors the lag node about 0.17 V below idle, where it sources the 0.5 uA that the first stage pulls in this state. At idle it carries 7 nA, which moves the 10 uA output by about 2 mV. The return after 30 us now undershoots 45 mV at tt and 63 mV at ss.
+
+## With the five-unit lag resistor and the lag hold
+
+The floor now does little. On the extracted core, with its gate moved to VR (the planted fault lag_floor_on_vr), the worst undershoot rises from 39.6 to 46.8 mV at ss, for the return 30 us after a release, and the faults check cannot catch it against the 80 mV limit. The review case release_returns gives the same undershoot 60, 100 and 200 us after a release as from a settled 10 uA (27.5 mV at tt and 36.0 mV at ss), with the lag node back at its idle level. We keep the follower, since it costs 7 nA and still takes 7 mV off the return at 30 us.

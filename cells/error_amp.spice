@@ -46,22 +46,21 @@ xpmir PMIR PMIR VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8
 xpush X PMIR VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * LAG NETWORK
-* 375 kOhm and 16.4 pF set the mid-band gain and a lag zero near 26 kHz
+* 375 kOhm and 10.9 pF set the mid-band gain and a lag zero near 39 kHz
 xrlag1 X LAG1 VSS sky130_fd_pr__res_high_po w=0.35 l=80
 xrlag2 LAG1 LAG2 VSS sky130_fd_pr__res_high_po w=0.35 l=80
 xrlag3 LAG2 LAG3 VSS sky130_fd_pr__res_high_po w=0.35 l=80
 xrlag4 LAG3 LAG4 VSS sky130_fd_pr__res_high_po w=0.35 l=80
 xrlag5 LAG4 LAG5 VSS sky130_fd_pr__res_high_po w=0.35 l=80
-* nine 30 um units, the largest that the kit draws, 16.4 pF
+* six 30 um units, the largest that the kit draws, 10.9 pF
+* Nine units left too little loop gain at 10 kHz and too slow a settling tail, so some mismatch draws at ss missed
+* the ripple and wake rows. The higher zero costs 2 to 4 degrees at 10 uA, where the margin is widest.
 xclag1 LAG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xclag2 LAG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xclag3 LAG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xclag4 LAG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xclag5 LAG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xclag6 LAG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xclag7 LAG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xclag8 LAG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xclag9 LAG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * LAG HOLD
 * While EN is low this gate opens the lag network from the clamped X node, so the lag capacitor keeps its charge

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, and again when the re-wake hold, the layout and the mismatch run changed it. Findings R1 to R9 come from those two readings. C1 to C6 were found later by measurement and are kept here with the same columns.
+The plan was reviewed before any circuit existed, and again when the re-wake hold, the layout and the mismatch run changed it. Findings R1 to R9 come from those two readings. C1 to C7 were found later by measurement and are kept here with the same columns.
 
 Each row gives the failing case, its severity, the fix and the check that closes it, with the figure it gave on the current design. Rows and faults run in ``signoff run signoff/stringtrim_ldo.toml`` or in the block configurations signoff/error_amp.toml, signoff/beta_ref.toml and signoff/trim_string.toml. Review cases run with ``make review`` (configuration review/review.toml, outside CI). Unless a row says schematic, its figure comes from the extracted core: error_amp, beta_ref and trim_string as drawn and extracted (capacitance only), pass_fet and power_down as schematics with the wire loads between blocks.
 
@@ -20,13 +20,13 @@ Each row gives the failing case, its severity, the fix and the check that closes
      - high
      - N = 40, idle near 5 uA, every pole budgeted at both loads.
      - Row phase_margin at every corner. Review cases classab (tt, schematic) and loop_gain at no load and 100 uA (tt).
-     - Sink 3.87, 4.14, 6.26 and 31.0 uA and source 3.84, 3.84, 3.43 and 2.92 uA at no load, 10 uA, 100 uA and 1 mA. f_c 95, 214, 297 and 1113 kHz with 65.8, 72.2, 77.0 and 63.1 degrees at the same loads. The worst row figure is 61.3 degrees (ss, 1 mA). See C6 for the spread under mismatch.
+     - Sink 3.87, 4.14, 6.26 and 31.0 uA and source 3.84, 3.84, 3.43 and 2.92 uA at no load, 10 uA, 100 uA and 1 mA. f_c 97, 214, 297 and 1111 kHz with 60.4, 69.5, 75.0 and 62.6 degrees at the same loads. The worst row figure is 61.0 degrees (ss, 1 mA). See C6 for the spread under mismatch.
    * - R2
      - The pole budget could not give 45 degrees at ff 85 C with res low, and G_mid moves with the resistor corner.
      - high
      - Margin budgeted as a sum over every pole at its worst corner. Compensated FB divider.
      - Row phase_margin at ff and ss. Review cases poles (ss, ff).
-     - Gate pole 3.38 MHz at ss and 2.54 MHz at ff, against f_c of 109 and 296 kHz at 10 uA. At 10 MHz the divider reads 1.50 dB (ss) and 0.37 dB (ff) over its DC ratio, with the amplifier input grounded for AC.
+     - Gate pole 3.38 MHz at ss and 2.54 MHz at ff, against f_c of 111 and 295 kHz at 10 uA. At 10 MHz the divider reads 1.50 dB (ss) and 0.37 dB (ff) over its DC ratio, with the amplifier input grounded for AC.
    * - R3
      - With a plain mirror, the first stage can't drive the sink when FB starts at 0 V.
      - high
@@ -38,7 +38,7 @@ Each row gives the failing case, its severity, the fix and the check that closes
      - high
      - A saturation detector holds the lag node near its idle level whenever an input device starves.
      - Row wakeup at every corner. Review case wake_light (tt, ss).
-     - First wake at 1 mA settles in 3.68, 6.60 and 1.80 us at tt, ss and ff (see C5 for ss). At 10 uA the wake overshoots 10.0 mV (tt) and 7.5 mV (ss) and is within 1% after 1.42 and 2.88 us.
+     - First wake at 1 mA settles in 3.07, 5.97 and 1.79 us at tt, ss and ff (see C5 for ss). At 10 uA the wake overshoots 17.2 mV (tt) and 8.0 mV (ss) and is within 1% after 6.26 and 2.65 us.
    * - R5
      - The reference start-up branch conducts in power-down.
      - medium
@@ -56,31 +56,31 @@ Each row gives the failing case, its severity, the fix and the check that closes
      - high
      - layout/error_amp.py takes each device's nets from cells/error_amp.spice, so a schematic patch reaches the drawn amplifier when the fault's build runs ``make gds``. The beta_ref and trim_string scripts draw their wiring by hand, so a fault there, like a slip in the drawing itself, patches the layout script.
      - Faults check of signoff/stringtrim_ldo.toml and signoff/error_amp.toml. ``make gds`` rather than ``make layout``, which would run the whole sign-off inside the fault's copy.
-     - lag_hold_enables_swapped is caught by phase_margin (-10.7 to 2.2 degrees over the corners and loads). pair_dummy_gate_on_inn, a layout fault, is caught by lvs. lag_floor_on_vr is not caught and stays listed in signoff/pending (46.8 mV worst undershoot against 39.6 mV without it).
+     - lag_hold_enables_swapped is caught by phase_margin (-10.7 to 2.2 degrees over the corners and loads). pair_dummy_gate_on_inn, a layout fault, is caught by lvs. lag_floor_on_vr is not caught and stays listed in signoff/pending (59.4 mV worst undershoot against 45.1 mV without it).
    * - R8
      - A MIM drawn with its bottom plate on LAG fails LVS, since the netlist takes the top plate first.
      - medium
      - Top plate on LAG, met3 bottom plate on VSS, as the pin order says.
      - Check lvs of signoff/error_amp.toml.
-     - LVS matches. The nine lag MIM units extract as (LAG, VSS).
+     - LVS matches. The six lag MIM units extract as (LAG, VSS).
    * - R9
      - The undershoot's mismatch spread is seen only outside CI.
      - medium
      - A row of the project's own, load_step.undershoot_mv at most 80 mV at ss with 8 fixed-seed samples, and ``make mismatch`` with 30.
      - Row undershoot_mismatch in CI. ``make mismatch``.
-     - Worst of 8 samples 53.4 mV (ss, sample 5). Worst of 30 in the table below.
+     - Worst of 8 samples 63.4 mV (ss, sample 2). The worst of 30 is the same sample, see the table below.
    * - C1
      - A load step 5 to 50 us after a release finds the lag node wound down and undershoots about 140 mV.
      - high
      - An always-on follower floors the lag node about 0.17 V below idle. load_step adds returns 5 us and 30 us after a release.
      - Row undershoot at every corner. Review case release_returns (tt, ss) adds returns 60, 100 and 200 us after a release.
-     - Worst undershoot 36.0, 41.1 and 32.9 mV at tt, ss and ff, from the return 5 us after a release. Returns 60 to 200 us after a release undershoot 27.5 mV at tt and 36.0 mV at ss, the same as from a settled 10 uA, with the lag node back at 0.493 and 0.536 V.
+     - Worst undershoot 40.9, 45.1 and 37.8 mV at tt, ss and ff, from the return 5 us after a release. Returns 60 to 200 us after a release undershoot 27.3 mV at tt and 35.6 mV at ss, the same as from a settled 10 uA, with the lag node back at 0.493 and 0.536 V.
    * - C2
      - Re-wake after a 2 us sleep took 10.2 us at ss, because the lag node drained into the clamped amplifier output.
      - high
      - The lag node is held through a sleep by a transmission gate in series with R_lag.
      - Row wakeup, whose bench wakes from a long power-down and again after sleeps of 1, 2, 3, 5 and 10 us.
-     - At ss the six wakes settle in 6.60, 0.55, 0.81, 1.73, 3.46 and 4.88 us. At tt the worst is 3.68 us and at ff 1.80 us, both from the long power-down.
+     - At ss the six wakes settle in 5.97, 0.55, 0.80, 1.90, 4.07 and 5.38 us. At tt the worst is 3.07 us and at ff 1.79 us, both from the long power-down.
    * - C3
      - The wake sink at ss was 119 uA against the 125 uA budget (row wake_sink).
      - medium
@@ -92,19 +92,25 @@ Each row gives the failing case, its severity, the fix and the check that closes
      - high
      - GATE column beside LAG, GATE track last in each channel with an empty track before it, and the source device beside the floating pair.
      - Row phase_margin at every corner.
-     - 57.0 degrees worst (ff, 10 uA) after the layout change, 67.9 degrees with C6 as well. See the note on GATE coupling.
+     - 57.0 degrees worst (ff, 10 uA) after the layout change. With C6 and C7 as well the worst is 61.0 degrees (ss, 1 mA). See the note on GATE coupling.
    * - C5
      - The drawn FB net left the divider under-compensated, so a wake at no load overshot to 1.258 V at tt and the iq bench read an output still bleeding that overshoot.
      - medium
      - Shunt MIM from 15.5 to 13.5 um. The iq bench prints no figure unless its window has settled.
      - Rows quiescent_current and wakeup. Review case poles.
-     - No-load wake peaks at 1.224 V and iq reads a settled window. The first wake at ss now takes 6.60 us, so the 4 us stretch row is missed there. See the note on divider compensation.
+     - No-load wake peaks at 1.224 V and iq reads a settled window. The first wake at ss now takes 5.97 us, so the 4 us stretch row is missed there. See the note on divider compensation.
    * - C6
      - The first ``make mismatch`` run gave 30.0 degrees at tt and 10 uA in one of 30 samples, since a draw that starves xfp lets P swing several times as far as X and doubles the crossover.
      - high
      - xfn at a quarter of its replica's W/L (W 1 L 2 against W 4 L 2), so most of the floating current flows in xfp.
      - ``make mismatch``, loop_gain at both loads.
      - On the schematic at tt the worst of 30 samples went from 33.1 to 69.9 degrees. The record on the extracted core is in the table below. See the note on the floating pair split.
+   * - C7
+     - The next ``make mismatch`` run missed two rows at ss. 8 of 540 wakes took over 10 us (worst 12.8 us) and 4 of 90 samples rejected the ripple by less than 36 dB (worst 31.5 dB), largely in the same samples.
+     - high
+     - Six lag MIM units instead of nine, so the settling tail is shorter and the loop gain at 10 kHz higher. Open, the rows still miss on the extracted core.
+     - ``make mismatch``, wakeup and psrr at ss. Pending items mismatch_wakeup_ss and mismatch_ripple_ss.
+     - On the schematic at ss the worst wake went from 13.6 to 8.55 us and the worst ripple rejection from 33.7 to 36.7 dB. On the extracted core they are 12.9 us and 30.3 dB. See the note on the lag capacitor.
 
 Range crossings
 ---------------
@@ -121,17 +127,17 @@ Each block's shortest bench ran once at the crossings that the specification's r
      - Trimmed output
    * - ff, 85 C, 1.5 V in, res low
      - 2.64 us
-     - 72.0 degrees (f_c 209 kHz)
+     - 68.7 degrees (f_c 210 kHz)
      - 0.32 us
      -
    * - ss, -20 C, 1.5 V in, res low
-     - 4.01 us
-     - 74.2 degrees (f_c 135 kHz)
+     - 4.35 us
+     - 69.1 degrees (f_c 139 kHz)
      - 0.33 us
      - 1.193 to 1.200 V, code 6
    * - ff, 85 C, 1.9 V in, res high
-     - 3.37 us
-     - 70.1 degrees (f_c 252 kHz)
+     - 3.41 us
+     - 68.5 degrees (f_c 251 kHz)
      - 0.36 us
      - 1.195 to 1.202 V, code 6
 
@@ -142,12 +148,62 @@ Mismatch
 
 ``make mismatch`` (review/mismatch.toml, outside CI) ran 30 fixed-seed samples at each corner where a row applies, on the extracted core.
 
-MISMATCH_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - Worst undershoot (mV)
+     - 80
+     - 47.9
+     - 63.4
+     - 43.2
+   * - Worst of six wakes at 1 mA (us)
+     - 10
+     - 4.92
+     - 12.9, 6 of 180 wakes over 10 us
+     - 3.51
+   * - Phase margin at 10 uA (degrees)
+     - 45
+     - 63.4
+     - 70.4
+     - 59.6
+   * - Phase margin at 1 mA (degrees)
+     - 45
+     - 60.1
+     - 55.6
+     - 61.4
+   * - Crossover at 10 uA (kHz)
+     - none
+     - 171 to 309
+     - 84 to 192
+     - 253 to 381
+   * - Crossover at 1 mA (kHz)
+     - none
+     - 957 to 1254
+     - 885 to 1259
+     - 1001 to 1237
+   * - Worst ripple rejection (dB)
+     - 36
+     - 39.3
+     - 30.3, 4 of 30 under 36
+     - 40.2
+   * - Worst quiescent current (uA)
+     - 30 at tt
+     - 14.3
+     - 9.8
+     - 19.7
+
+The wake and ripple rows at ss are the misses of C7. Every other row holds in every sample, and the undershoot keeps 21% of margin at its worst sample.
 
 Open points
 -----------
 
-- The first wake at ss, 1 mA, takes 6.60 us, so the 4 us stretch row is missed there. The lag preset sits between the light-load and full-load lag levels, and the rest of the error decays with the lag time constant.
-- The floor follower no longer changes any row by more than 7 mV, and its planted fault stays uncaught.
+- The first wake at ss, 1 mA, takes 5.97 us, so the 4 us stretch row is missed there. The lag preset sits between the light-load and full-load lag levels, and the rest of the error decays with the lag time constant.
+- The floor follower changes the worst undershoot by 14 mV, too little for its planted fault to be caught.
+- Under mismatch the wake and the ripple rejection miss at ss (C7).
 - The pass-to-replica ratio is 29 to 43 rather than 40 (see the note on the pass ratio).
 - The reference starts from a capacitive kick on the enable edge or the supply ramp. Should the core stop while both stay high, nothing restarts it until EN toggles.

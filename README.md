@@ -24,13 +24,13 @@ All figures come from one run of `signoff run signoff/stringtrim_ldo.toml` on th
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Output at code 8, 10 uA and 1 mA, with ripple (V) | 1.164 to 1.236 | 1.207 to 1.210 | 1.203 to 1.207 | 1.207 to 1.211 |
-| Output after trim, 30 samples, 1.5 to 1.9 V, 10 uA and 1 mA (V) | 1.182 to 1.218 | 1.193 to 1.204 | 1.192 to 1.205 | 1.192 to 1.204 |
-| Output before trim at 27 C and 1.8 V, 30 samples (V) | printed | 1.192 to 1.232 | 1.192 to 1.232 | 1.193 to 1.232 |
-| Wake-up to 1% at 1 mA, worst of six wakes (us) | 10, stretch 4 at ss | 3.68 | 6.60, stretch missed | 1.80 |
-| Undershoot, 10 uA to 1 mA (mV) | 80 | 36.0 | 41.1 | 32.9 |
-| Undershoot at ss, 8 mismatch samples (mV) | 80 | | 53.4 | |
-| Phase margin at 10 uA and 1 mA (degrees) | 45 | 72.2, 63.1 | 77.9, 61.3 | 67.9, 63.9 |
-| Ripple rejection at 10 kHz, 1.5 V, 1 mA (dB) | 36 | 40.4 | 38.1 | 41.1 |
+| Output after trim, 30 samples, 1.5 to 1.9 V, 10 uA and 1 mA (V) | 1.182 to 1.218 | 1.194 to 1.204 | 1.191 to 1.204 | 1.193 to 1.204 |
+| Output before trim at 27 C and 1.8 V, 30 samples (V) | printed | 1.187 to 1.232 | 1.185 to 1.232 | 1.188 to 1.231 |
+| Wake-up to 1% at 1 mA, worst of six wakes (us) | 10, stretch 4 at ss | 3.07 | 5.97, stretch missed | 1.79 |
+| Undershoot, 10 uA to 1 mA (mV) | 80 | 40.9 | 45.1 | 37.8 |
+| Undershoot at ss, 8 mismatch samples (mV) | 80 | | 63.4 | |
+| Phase margin at 10 uA and 1 mA (degrees) | 45 | 69.5, 62.6 | 73.8, 61.0 | 65.6, 63.3 |
+| Ripple rejection at 10 kHz, 1.5 V, 1 mA (dB) | 36 | 40.9 | 38.9 | 41.5 |
 | Quiescent current, no load (uA) | 30, stretch 15 | 12.4 | | |
 | Power-down current (nA) | 200 | | | 16.1 |
 | Reference start after enable or input ramp (us) | 2 | 0.33 | 0.39 | 0.30 |

@@ -17,7 +17,7 @@ Code k sets the output error to -3.0% + 0.4% k, so code 0 is the lowest output, 
 
 ## Operation
 
-- The first stage is a pfet_01v8_lvt pair at 1 uA a side with three mirrors, so its output X swings within two Vdsat of either rail whatever FB is. A 375 kOhm and 16.4 pF lag network from X to VSS sets the mid-band gain.
+- The first stage is a pfet_01v8_lvt pair at 1 uA a side with three mirrors, so its output X swings within two Vdsat of either rail whatever FB is. A 375 kOhm and 10.9 pF lag network from X to VSS sets the mid-band gain.
 - X drives a Monticelli floating class-AB stage idling at 4 uA. Its sink current flows through the diode-connected replica in pass_fet, and the 40 pass units carry about 36 times that current (the ratio falls with VIN - VOUT, as the design note on the pass ratio explains).
 - A cascode gated by VBN limits the sink at wake to 240 uA at tt and 137 uA at ss, so the output ramps at 5 to 9 mA.
 - A saturation detector raises WAKE when either input device starves. While it is high, the lag node is held near its idle level, so the lag capacitor neither winds up at wake nor unwinds slowly after it.
@@ -37,23 +37,25 @@ From `signoff run signoff/stringtrim_ldo.toml` on the extracted core. The last c
 
 | Figure | tt | ss | ff | Worst of 30 samples |
 |---|---|---|---|---|
-| Crossover at 10 uA and 1 mA (kHz) | 214, 1113 | 109, 1062 | 296, 1121 | MISMATCH_FC |
-| Phase margin at 10 uA and 1 mA (degrees) | 72.2, 63.1 | 77.9, 61.3 | 67.9, 63.9 | MISMATCH_PM |
-| Wake-up to 1% at 1 mA, worst of six wakes (us) | 3.68 | 6.60 | 1.80 | MISMATCH_WAKE |
-| Worst undershoot of three 10 uA to 1 mA steps (mV) | 36.0 | 41.1 | 32.9 | MISMATCH_UNDERSHOOT |
-| Ripple rejection at 10 kHz, 1.5 V, 1 mA (dB) | 40.4 | 38.1 | 41.1 | MISMATCH_PSRR |
-| Quiescent current, no load (uA) | 12.4 | 8.2 | 17.5 | MISMATCH_IQ |
+| Crossover at 10 uA and 1 mA (kHz) | 214, 1111 | 111, 1059 | 295, 1118 | 84 to 381, 885 to 1259 |
+| Phase margin at 10 uA and 1 mA (degrees) | 69.5, 62.6 | 73.8, 61.0 | 65.6, 63.3 | 59.6 (ff), 55.6 (ss) |
+| Wake-up to 1% at 1 mA, worst of six wakes (us) | 3.07 | 5.97 | 1.79 | 12.9 (ss), missed |
+| Worst undershoot of three 10 uA to 1 mA steps (mV) | 40.9 | 45.1 | 37.8 | 63.4 (ss) |
+| Ripple rejection at 10 kHz, 1.5 V, 1 mA (dB) | 40.9 | 38.9 | 41.5 | 30.3 (ss), missed |
+| Quiescent current, no load (uA) | 12.4 | 8.2 | 17.5 | 14.3 (tt) |
 | Power-down current (nA) | 0.40 | 0.24 | 16.1 | |
 | Reference start after enable (us) | 0.33 | 0.39 | 0.30 | |
 | Output at code 8, 10 uA and 1 mA (V) | 1.207 to 1.210 | 1.203 to 1.207 | 1.207 to 1.211 | |
-| Output after trim, 30 samples (V) | 1.193 to 1.204 | 1.192 to 1.205 | 1.192 to 1.204 | |
-| Output before trim, 30 samples (V) | 1.192 to 1.232 | 1.192 to 1.232 | 1.193 to 1.232 | |
+| Output after trim, 30 samples (V) | 1.194 to 1.204 | 1.191 to 1.204 | 1.193 to 1.204 | |
+| Output before trim, 30 samples (V) | 1.187 to 1.232 | 1.185 to 1.232 | 1.188 to 1.231 | |
+
+Under mismatch two rows miss at ss. 6 of the 180 wakes at ss took longer than 10 us, the worst 12.9 us, and 4 of the 30 samples rejected the ripple by less than 36 dB, the worst 30.3 dB. The samples that miss are largely the same for both rows. Both stay open in signoff/pending, and the design note on the lag capacitor records what was tried.
 
 The quiescent current at ss and ff and the power-down current at tt and ss, which the specification does not set, come from `signoff sim` of the iq and ipd benches at those corners on the extracted core.
 
-The wake row's limit is 10 us at every corner and its stretch 4 us at ss. The first wake at ss, from a long power-down, misses the stretch: the slew ends 1.4% under the final output and the rest settles with the lag time constant (see the design note on divider compensation). Re-wakes after sleeps of 1 to 10 us take 0.46 to 4.88 us.
+The wake row's limit is 10 us at every corner and its stretch 4 us at ss. The first wake at ss, from a long power-down, misses the stretch: the slew ends 1.4% under the final output and the rest settles with the lag time constant (see the design note on divider compensation). Re-wakes after sleeps of 1 to 10 us take 0.47 to 5.38 us.
 
-The spread before trim has a sigma of about 10 mV at the output (9.7 to 10.1 mV over the corners). Most of it is the offset of the input pair, whose pfet_01v8_lvt devices have a threshold mismatch coefficient of 10.9 mV um. The trim leaves at most 0.68% of error over supply, load and temperature, against the 1.5% of the specification.
+The spread before trim has a sigma of about 10 mV at the output (9.6 to 10.3 mV over the corners). Most of it is the offset of the input pair, whose pfet_01v8_lvt devices have a threshold mismatch coefficient of 10.9 mV um. The trim leaves at most 0.76% of error over supply, load and temperature, against the 1.5% of the specification.
 
 ## Layout
 
@@ -61,11 +63,11 @@ The three core cells are drawn by short gdstk scripts in layout/ from the kit's 
 
 | Cell | Size (um) | Area (um2) | Matching | Own row (worst, extracted) |
 |---|---|---|---|---|
-| error_amp | 170 by 121 | 20855 | input pair in two rows, ABBA over BAAB with a VIN dummy at each end | wake sink at least 125 uA: 137.3 uA at ss |
+| error_amp | 137 by 121 | 16810 | input pair in two rows, ABBA over BAAB with a VIN dummy at each end | wake sink at least 125 uA: 137.3 uA at ss |
 | beta_ref | 66 by 25 | 1682 | the K = 4 units around xn1, interdigitated mirror | bias current 0.32 to 0.74 uA: 0.359 uA at ss |
 | trim_string | 68 by 95 | 6495 | R_top and R_bot units alternating, a dummy at each end | tap error within 0.1%: 0.018% at ff |
 
-The lag capacitor, nine 30 um MIM units with LAG on the top plate, takes most of error_amp. pass_fet and power_down stay schematic in this release.
+The lag capacitor, six 30 um MIM units with LAG on the top plate, takes almost half of error_amp. pass_fet and power_down stay schematic in this release.
 
 ![Drawn core](plots/layout.png)
 

@@ -12,4 +12,4 @@ An always-on nfet_01v8_lvt follower from VBN (W 0.42, L 8) floors the lag node a
 
 ## With the five-unit lag resistor and the lag hold
 
-The floor now does little. On the extracted core, with its gate moved to VR (the planted fault lag_floor_on_vr), the worst undershoot rises from 39.6 to 46.8 mV at ss, for the return 30 us after a release, and the faults check cannot catch it against the 80 mV limit. The review case release_returns gives the same undershoot 60, 100 and 200 us after a release as from a settled 10 uA (27.5 mV at tt and 36.0 mV at ss), with the lag node back at its idle level. We keep the follower, since it costs 7 nA and still takes 7 mV off the return at 30 us.
+The floor now matters less. On the extracted core, with its gate moved to VR (the planted fault lag_floor_on_vr), the return 30 us after a release undershoots 59.4 mV at ss against 39.0 mV with the floor, and the worst row figure at ss rises from 45.1 to 59.4 mV, so the faults check cannot catch it against the 80 mV limit. The review case release_returns gives the same undershoot 60, 100 and 200 us after a release as from a settled 10 uA (27.3 mV at tt and 35.6 mV at ss), with the lag node back at its idle level. We keep the follower, since it costs 7 nA and still takes 20 mV off the return at 30 us.

@@ -53,8 +53,8 @@ xrlag3 LAG2 LAG3 VSS sky130_fd_pr__res_high_po w=0.35 l=80
 xrlag4 LAG3 LAG4 VSS sky130_fd_pr__res_high_po w=0.35 l=80
 xrlag5 LAG4 LAG5 VSS sky130_fd_pr__res_high_po w=0.35 l=80
 * six 30 um units, the largest that the kit draws, 10.9 pF
-* Nine units left too little loop gain at 10 kHz and too slow a settling tail, so some mismatch draws at ss missed
-* the ripple and wake rows. The higher zero costs 2 to 4 degrees at 10 uA, where the margin is widest.
+* Six rather than nine units shorten the settling tail and raise the loop gain at 10 kHz for the wake and ripple rows
+* at ss, where some mismatch draws still miss both. The higher zero costs 2 to 4 degrees at 10 uA.
 xclag1 LAG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xclag2 LAG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xclag3 LAG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -70,5 +70,9 @@ layout: gds
 
 test: gmid pytest gds signoff
 
-model:
-	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
+# The model fitted at each corner beside the transistors, then the model's own records, outside CI
+model: gds
+	mkdir -p build/model
+	signoff sim $(CONFIG) model wakeup loop_gain --corner tt,ss,ff -j $(JOBS) --out build/model/run \
+	  > build/model/sim.log 2>&1; status=$$?; cat build/model/sim.log; [ $$status = 0 ]
+	python3 -m stringtrim.model_record build/model/run --plots doc/plots

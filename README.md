@@ -34,7 +34,7 @@ All figures come from one run of `signoff run signoff/stringtrim_ldo.toml` on th
 | Quiescent current, no load (uA) | 30, stretch 15 | 12.4 | | |
 | Power-down current (nA) | 200 | | | 16.1 |
 | Reference start after enable or input ramp (us) | 2 | 0.33 | 0.39 | 0.30 |
-| Model against transistors, undershoot (%) | 15 | open, the model is not built yet | | |
+| Model against transistors, undershoot (%) | 15 | 4.7 | 13.9 | 5.5 |
 
 Each drawn cell also has a configuration of kind analog (signoff/error_amp.toml, signoff/beta_ref.toml, signoff/trim_string.toml) with zero DRC errors, an LVS match and one row of the project's own on that cell alone, with its next stage as load.
 
@@ -44,11 +44,13 @@ Each drawn cell also has a configuration of kind analog (signoff/error_amp.toml,
 | beta_ref | bias current into the amplifier's bias diode (uA) | 0.32 to 0.74 | 0.359 at ss, 0.678 at ff |
 | trim_string | tap error from the designed table (%) | at most 0.1 | 0.018 at ff |
 
-The planted fault lag_floor_on_vr is not caught on the extracted core and stays in signoff/pending as a listed miss, beside the model's items. The datasheet in doc/ has the ports, the operating points, the layout and the plots. The design review table sits beside it, and each design failure met so far has a short design note.
+The model row compares the Verilog-A model (model/stringtrim_ldo.va), fitted at each corner from block runs on the extracted core, with the transistors on the three steps of load_step. Three planted circuit faults and one layout fault are caught: lag_floor_on_vr by the 8-sample undershoot row, lag_hold_enables_swapped by the phase margin, replica_four_units (which moves the model's fitted replica ratio) by the wake-up row, and pair_dummy_gate_on_inn by the LVS of signoff/error_amp.toml. signoff/pending holds the two rows that miss at ss in the 30-sample mismatch run outside CI, and the plan's 10% model budget at ss, which the model misses on one step. The datasheet in doc/ has the ports, the operation, the electrical table and the plots. The design review table sits beside it, and each design failure met so far has a short design note.
+
+The specification has no logic, so there is no RTL, no Icarus reset test and no OpenROAD flow in this project. The trim code and the enable are pins.
 
 ## Running it
 
-The PDK is expected under $PDK_ROOT (sky130A), with ngspice 45, Magic, netgen, KLayout and `signoff` on the path. Python 3.11 needs the packages in requirements.txt (matplotlib too, for `make plots`).
+The PDK is expected under $PDK_ROOT (sky130A), with ngspice 45, OpenVAF, Magic, netgen, KLayout and `signoff` on the path. Python 3.11 needs the packages in requirements.txt.
 
 ```
 make sim CORNER=tt      # the whole regulator at one corner, VOUT at 1 mA and 10 uA
@@ -58,7 +60,7 @@ make test               # gm/ID tables, pytest, the drawn core and signoff run o
 
 `signoff` is a tool this project needs: it runs the benches at every corner and judges each figure against the specification. Only SIGNOFF PASS, the last line of its output, is signed off. While a row or part stands in signoff/pending the verdict is SIGNOFF OPEN.
 
-`make sim` and `make trim SEED=7` run on the extracted core once `make gds` has drawn it. `make trim` trims mismatch draw 7 at tt and prints VOUT before and after. Other targets are `make gds` (the drawn core in build/layout, from the kit's Magic device generators and the scripts in layout/), `make gmid` (gm/ID tables in build/gmid), `make review` and `make mismatch` (the design review cases and the 30-sample mismatch record, outside CI) and `make plots` (the datasheet plots and the layout picture in doc/plots, drawn by stringtrim/plots.py and layout/picture.py). `make model` is not built yet.
+`make sim` and `make trim SEED=7` run on the extracted core once `make gds` has drawn it. `make trim` trims mismatch draw 7 at tt and prints VOUT before and after. Other targets are `make gds` (the drawn core in build/layout, from the kit's Magic device generators and the scripts in layout/), `make gmid` (gm/ID tables in build/gmid), `make review` and `make mismatch` (the design review cases and the 30-sample mismatch record, outside CI) `make plots` (the datasheet plots and the layout picture in doc/plots, drawn by stringtrim/plots.py and layout/picture.py) and `make model`. `make model` fits the model at tt, ss and ff through the model bench, runs wakeup and loop_gain on the transistors beside it, prints the model against the transistors for undershoot, wake time and phase margin, and draws the model's ripple sweep and duty cycle (stringtrim/model_record.py). It takes about 6 minutes on 8 cores.
 
 ## Repository
 
@@ -67,8 +69,9 @@ make test               # gm/ID tables, pytest, the drawn core and signoff run o
 | cells/ | one subcircuit a file, and the top netlist stringtrim_ldo.spice |
 | layout/ | device lists, the Magic device step and one gdstk script a drawn cell |
 | benches/ | ngspice decks, with the shared source and load fixture |
-| stringtrim/ | Python: trim program, gm/ID tables, plots |
+| stringtrim/ | Python: trim program, model fit and record, gm/ID tables, plots |
+| model/ | Verilog-A model, compiled by OpenVAF into build/ |
 | signoff/ | configuration, the copy of the locked limits, the pending list |
 | review/ | design review cases and their configuration |
-| tests/ | pytest cases and their inputs in tests/cases |
+| tests/ | pytest cases, their inputs in tests/cases and the planted faults in tests/faults |
 | doc/ | datasheet, design review table, design notes, plots |

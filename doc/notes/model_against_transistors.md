@@ -1,0 +1,24 @@
+# Model against the transistors
+
+The Verilog-A model (model/stringtrim_ldo.va) takes every parameter from block runs at the corner it is used at (stringtrim/model.py), on the same netlist that signoff simulates: error_amp, beta_ref and trim_string as extracted, pass_fet and power_down as schematics. The model bench then runs load_step on the model and on the transistors and prints the error of each of the three undershoots. The specification holds the model within 15%, and the plan budgets 5% at tt and 10% at ss and ff.
+
+## Attempts
+
+Each attempt was run through the model bench at tt, ss and ff (`signoff sim signoff/stringtrim_ldo.toml model --corner tt,ss,ff`, or the same fit run by hand on that bench's netlists). The columns give the error of the step from a settled 10 uA, and the worst of the two returns after a release.
+
+| Attempt | tt | ss | ff |
+|---|---|---|---|
+| 1. symmetric law (I_n - k I_q)(I_p - k I_q) = ((1 - k) I_q)^2 through 10 uA and 1 mA, X's conductance from its admittance at 10 Hz | 1.9%, 10.0% | 3.2%, 9.4% | 3.1%, 11.4% |
+| 2. an exponential sink and a source that falls to a floor, X's conductance from a DC sweep over the load range | 1.1%, 7.3% | 1.0%, 10.4% | 1.0%, 9.4% |
+| 3. as 2, with the lag branch's current taken out of X's conductance, the lag network fitted at full load and the tap tree's resistance | 6.1%, 8.1% | 9.1%, 17.7% | 8.8%, 9.9% |
+| 4. as 3, with the source's slope at 10 uA, the class-AB output conductance at GATE, X's capacitance at 10 uA and the input's ripple currents | 2.2%, 4.7% | 6.1%, 13.9% | 2.5%, 5.5% |
+
+Attempts 1 and 2 matched the settled step through errors that cancelled. The symmetric law was wrong below balance, where the real source rises far more steeply, and in both the conductance of X took in the lag floor follower through R_lag, which the model also carries at the lag node. Attempt 3 removed the double count, and the step fell 6 to 9% short. A stage-by-stage comparison of the loop at 10 uA then showed the model's crossover 39% above the transistors' at tt (297 against 214 kHz). Two causes were found: the source's slope at 10 uA came out 57% high, and the class-AB stage's own output conductance at GATE (0.6 uS beside the replica's 4.5 uS) was missing. With both in the model, f_c at 10 uA is 221 against 214 kHz at tt and 117 against 111 kHz at ss.
+
+## What is left
+
+Attempt 4 meets the specification's 15% at every corner, and the plan's 5% at tt and 10% at ff. At ss the return 30 us after a release misses the 10% budget with 13.9% (33.6 against 39.0 mV). Through the release and the 30 us that follow, the model's output stays within 1 mV of the transistors'. The return comes just as the output, bleeding down through 10 uA, passes its regulation level. In the transistors the pass gate is still near VIN at that moment, and in the model it has already started down, because the model's release overshoot is 1.1 mV lower. Here 1.1 mV of overshoot goes with 5.4 mV of undershoot. We take this case to be ill-conditioned rather than a missing mechanism, and it stays listed in signoff/pending with this figure.
+
+## Operating points
+
+The model's operating point with EN high at first gave NaN, because pow() takes its derivative through a logarithm, which has no value at zero. Powers are now written as products, and tanh is clipped beyond an argument of 20. ngspice still reports a singular matrix on its first Newton step for an operating point with EN high and then finds the point by gmin stepping. The model bench's load step starts with EN low and meets no such warning. `make model`, whose loop gain and ripple runs start with EN high, accepts the warning only where the log then reports that stepping completed.

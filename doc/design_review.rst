@@ -50,13 +50,13 @@ Each row gives the failing case, its severity, the fix and the check that closes
      - medium
      - The model carries the class-AB law, sink and source tied to the idle current at balance and fitted at the idle and at the 1 mA sink, with its output conductance at GATE.
      - Row model_agreement (model bench, three load steps on the model and on the transistors) at every corner. ``make model`` for the wake and the phase margin.
-     - Worst error 4.7%, 13.9% and 5.5% at tt, ss and ff, against 15%. The plan's 10% at ss is missed on the step 30 us after a release and stays in signoff/pending. Margins agree within 4 degrees. The model's wake does not follow the transistors'. See the note on the model.
+     - Worst error 4.7%, 13.9% and 5.5% at tt, ss and ff, against 15%. The plan's 10% at ss is missed on the step 30 us after a release and stays in signoff/pending. Margins agree within 4 degrees, and the worst wake within 40%. See the note on the model.
    * - R7
      - Once error_amp is drawn, signoff simulates its extracted netlist, so a fault that patches only cells/error_amp.spice would change nothing there.
      - high
      - layout/error_amp.py takes each device's nets from cells/error_amp.spice, so a schematic patch reaches the drawn amplifier when the fault's build runs ``make gds``. The beta_ref and trim_string scripts draw their wiring by hand, so a fault there, like a slip in the drawing itself, patches the layout script.
      - Faults check of signoff/stringtrim_ldo.toml and signoff/error_amp.toml. ``make gds`` rather than ``make layout``, which would run the whole sign-off inside the fault's copy.
-     - lag_hold_enables_swapped is caught by phase_margin (-10.7 to 2.2 degrees over the corners and loads). pair_dummy_gate_on_inn, a layout fault, is caught by lvs. lag_floor_on_vr undershoots 59.4 mV at worst at the corners, inside 80 mV, and is caught by undershoot_mismatch (89.9 mV at ss, sample 2). replica_four_units patches pass_fet, a schematic, and is caught by wakeup (11.1, 14.2 and 10.9 us at tt, ss and ff).
+     - lag_hold_enables_swapped is caught by phase_margin (-10.7 to 2.2 degrees over the corners and loads). pair_dummy_gate_on_inn, a layout fault, is caught by lvs. lag_floor_on_vr undershoots 59.4 mV at worst at the corners, inside 80 mV, and is caught by undershoot_mismatch (89.9 mV at ss, sample 2). replica_four_units patches pass_fet, a schematic, and is caught by wakeup (11.1, 14.2 and 10.9 us at tt, ss and ff). With it applied to a copy, the model bench fitted a replica ratio of 10.2 to 10.6 instead of 40, and the model's worst undershoot at tt rose from 39.0 to 59.6 mV (``signoff sim`` of the model bench on the patched copy).
    * - R8
      - A MIM drawn with its bottom plate on LAG fails LVS, since the netlist takes the top plate first.
      - medium
@@ -204,7 +204,7 @@ Open points
 
 - The first wake at ss, 1 mA, takes 5.97 us, so the 4 us stretch row is missed there. The lag preset sits between the light-load and full-load lag levels, and the rest of the error decays with the lag time constant.
 - The floor follower changes the worst corner undershoot by 14 mV. Its planted fault is caught only by the 8-sample row at ss.
-- The model's wake does not follow the transistors' (see the note on the model), and its ripple rejection holds only below about 30 kHz.
+- The model's wake time is within 40% of the transistors', and its ripple rejection holds only below about 30 kHz (see the note on the model and the datasheet).
 - Under mismatch the wake and the ripple rejection miss at ss (C7).
 - The pass-to-replica ratio is 29 to 43 rather than 40 (see the note on the pass ratio).
 - The reference starts from a capacitive kick on the enable edge or the supply ramp. Should the core stop while both stay high, nothing restarts it until EN toggles.

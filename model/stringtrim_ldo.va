@@ -18,13 +18,16 @@ module stringtrim_ldo_model(VIN, VSS, VOUT, VREF, EN, TRIM0, TRIM1, TRIM2, TRIM3
   parameter real v_rest = 60m from (0:inf);
   parameter real i_rest_offset = 0;
   parameter real c_x = 70f from [0:inf);          // capacitance of X
-  parameter real x_top = 1.4 from (0:inf);        // highest level of X, at wake
 
   // LAG NETWORK
   parameter real r_lag = 375k from (0:inf);
   parameter real c_lag = 10.9p from (0:inf);
-  parameter real lag_preset = 0.53 from (0:inf);  // level the preset holds at wake
-  parameter real g_preset = 50u from [0:inf);     // strength of the preset hold
+  parameter real t_detect = 0.8 from (0:1);       // share of the tail on one side where the detector trips
+  // The preset's current out of the lag node at wake, a cubic in its distance from lag_preset
+  parameter real lag_preset = 0.53 from (0:inf);
+  parameter real preset_1 = 20u;
+  parameter real preset_2 = 0;
+  parameter real preset_3 = 0;
   parameter real lag_floor = 0.3 from [0:inf);    // lag level where the floor follower sources i_floor
   parameter real i_floor = 0.2u from [0:inf);
   parameter real v_floor = 40m from (0:inf);      // floor follower slope, n U_T
@@ -68,7 +71,7 @@ module stringtrim_ldo_model(VIN, VSS, VOUT, VREF, EN, TRIM0, TRIM1, TRIM2, TRIM3
   // REFERENCE
   parameter real t_start = 0.2u from (0:inf);     // bias start time constant
 
-  real ut, enable, running, code, division, vd, t, starved, push, pull, u, sink, share, source, vsg, vsd, vp;
+  real ut, enable, running, code, division, vd, t, starved, shift, push, pull, u, sink, share, source, vsg, vsd, vp;
 
   analog function real softplus;
     input z;
@@ -127,13 +130,12 @@ module stringtrim_ldo_model(VIN, VSS, VOUT, VREF, EN, TRIM0, TRIM1, TRIM2, TRIM3
     I(FBSTRING, VSS) <+ c_fb * ddt(V(FBSTRING, VSS));
 
     // FIRST STAGE
-    // The mirrors push and pull half the tail each at balance. The pull mirror saturates a few U_T over VSS, and
-    // the push stops at x_top, where the bias of the floating pair gives out.
+    // The mirrors push and pull half the tail each at balance, and each saturates a few U_T from its rail.
     vd = V(VREF, VSS) - V(FBAMP, VSS) - v_offset;
     // The input draws no current. This leak keeps FBAMP defined when the loop bench drives it from a current.
     I(FBAMP, VSS) <+ 1e-12 * V(FBAMP, VSS);
     t = clipped_tanh(gm1 * vd / i_tail);
-    push = running * 0.5 * i_tail * (1 + t) * (1 - limexp((V(x, VSS) - x_top) / ut));
+    push = running * 0.5 * i_tail * (1 + t) * (1 - limexp(-V(VIN, x) / ut));
     pull = running * 0.5 * i_tail * (1 - t) * (1 - limexp(-V(x, VSS) / ut));
     I(x, VSS) <+ pull - push;
     I(x, VSS) <+ -(i_rest * limexp((x_rest - V(x, VSS)) / v_rest) + i_rest_offset);
@@ -146,9 +148,10 @@ module stringtrim_ldo_model(VIN, VSS, VOUT, VREF, EN, TRIM0, TRIM1, TRIM2, TRIM3
     // The hold gate opens R_lag while EN is low.
     I(x, lag) <+ enable * V(x, lag) / r_lag + 1e-12 * V(x, lag);
     I(lag, VSS) <+ c_lag * ddt(V(lag, VSS));
-    // The preset acts while an input device starves, which is where the tail current has all gone to one side.
-    starved = t * t * t * t;
-    I(lag, VSS) <+ g_preset * running * starved * starved * (V(lag, VSS) - lag_preset);
+    // The preset acts while an input device starves, where the detector sees the tail steered past t_detect.
+    starved = 0.5 * (1 + clipped_tanh((t * t - t_detect * t_detect) / 0.02));
+    shift = V(lag, VSS) - lag_preset;
+    I(lag, VSS) <+ running * starved * shift * (preset_1 + shift * (preset_2 + shift * preset_3));
     I(VIN, lag) <+ running * i_floor * limexp((lag_floor - V(lag, VSS)) / v_floor);
 
     // CLASS-AB STAGE

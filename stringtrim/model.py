@@ -42,6 +42,8 @@ STRING_FREQUENCY = 1e6
 # Above a few MHz the class-AB stage's own poles show at X, so the lag network is fitted below.
 LAG_FIT_TOP = 2e6
 FLOOR_LOWEST = 10e-9
+# The preset is fitted this far either side of the level where it carries nothing.
+PRESET_SPAN = 0.25
 # X falls well under its light-load level while the output bleeds down after a release.
 REST_BELOW = 0.15
 REST_ABOVE = 0.05
@@ -165,7 +167,7 @@ def first_stage_deck(header, netlist, x_full, gate_full):
     ]))
     control = [
         f"dc vfeedback {VREF - FB_SPAN} {VREF + FB_SPAN} {FB_STEP}",
-        "wrdata first_stage.txt i(vx) i(vbiasprobe)",
+        "wrdata first_stage.txt i(vx) i(vbiasprobe) v(xamplifier.wake)",
     ]
     return deck("model fit: first stage", header, netlist, body, control)
 
@@ -553,6 +555,43 @@ def fit_string(top, open_level, fed_level, transfer, impedance):
     return {"beta": beta, "r_string": r_string, "r_tree": max(r_tree, 0.0), "c_ff": c_ff, "c_fb": c_node - c_ff}
 
 
+def fit_detector(vd, wake, vdd, stage):
+    """The share of the tail current steered to one side, tanh(gm1 (vd - offset) / i_tail), at which the saturation
+    detector raises WAKE through half of VIN, the mean of the two sides."""
+    order = numpy.argsort(vd)
+    vd, wake = numpy.asarray(vd)[order], numpy.asarray(wake)[order]
+    high = wake > vdd / 2
+    if not (high[0] and high[-1] and not high[len(vd) // 2]):
+        raise FitError("WAKE is not high at both ends of the input sweep and low at its middle")
+    middle = len(vd) // 2
+    low_side = crossing(vd[:middle + 1][::-1], wake[:middle + 1][::-1], vdd / 2, "WAKE on the FB side")
+    high_side = crossing(vd[middle:], wake[middle:], vdd / 2, "WAKE on the VREF side")
+    shares = [abs(math.tanh(stage["gm1"] * (side - stage["v_offset"]) / stage["i_tail"]))
+              for side in (low_side, high_side)]
+    return sum(shares) / 2
+
+
+def fit_preset(lag, current):
+    """The preset's current into the lag node at wake, as a cubic in the lag node's distance from where it is zero.
+    The cubic must fall through the whole span, or the preset would let the lag node run away."""
+    lag, current = numpy.asarray(lag), numpy.asarray(current)
+    level = crossing(lag, current, 0.0, "the preset's current")
+    use = numpy.abs(lag - level) <= PRESET_SPAN
+    if numpy.count_nonzero(use) < 10:
+        raise FitError("too few points of the lag sweep lie about the preset's level")
+    cubic, square, linear, constant = numpy.polyfit(lag[use] - level, current[use], 3)
+    span = numpy.linspace(-PRESET_SPAN, PRESET_SPAN, 41)
+    if not numpy.all(linear + 2 * square * span + 3 * cubic * span ** 2 < 0):
+        raise FitError("the preset's current does not fall as the lag node rises")
+    fitted = constant + linear * span + square * span ** 2 + cubic * span ** 3
+    worst = float(numpy.max(numpy.abs(numpy.interp(span, lag[use] - level, current[use]) - fitted)))
+    scale = float(numpy.max(numpy.abs(current[use])))
+    if worst > 0.1 * scale:
+        raise FitError(f"a cubic fits the preset's current only to {worst / scale * 100:.1f}% of its largest")
+    return {"lag_preset": float(level), "preset_1": float(-linear), "preset_2": float(-square),
+            "preset_3": float(-cubic)}
+
+
 def fit_start(time, current, edge=1e-6):
     """Time constant of the reference start, from the time after the edge when the current comes within 10% of
     its final value and stays there, as the startup bench measures it."""
@@ -610,9 +649,10 @@ def fit(folder, header, netlist, vdd, temp):
     values.update(fit_class_ab(data[:, 0], sink_current, source_current, x_light, x_full))
 
     simulate(folder, "first_stage", first_stage_deck(header, netlist, x_full, gate_full))
-    data = table(folder / "first_stage.txt", 4)
+    data = table(folder / "first_stage.txt", 6)
     check_bias(data[:, 3])
     values.update(fit_first_stage(VREF - data[:, 0], data[:, 1]))
+    values["t_detect"] = fit_detector(VREF - data[:, 0], data[:, 5], vdd, values)
 
     simulate(folder, "admittance", admittance_deck(header, netlist, x_full, gate_full, x_light, gate_light))
     data = table(folder / "x_admittance.txt", 3)
@@ -668,16 +708,11 @@ def fit(folder, header, netlist, vdd, temp):
     simulate(folder, "wake", wake_deck(header, netlist, sink))
     data = table(folder / "wake.txt", 2 * (3 + len(sink)))
     check_bias(data[:, 5])
-    lag, lag_current = data[:, 0], data[:, 1]
-    lag_preset = crossing(lag, lag_current, 0.0, "the lag node's current at wake")
-    values["lag_preset"] = lag_preset
-    values["x_top"] = float(numpy.interp(lag_preset, lag, data[:, 3]))
-    values["i_limit"] = float(numpy.interp(lag_preset, lag, numpy.abs(data[:, 7::2]).sum(axis=1)))
-    # The lag resistor's own share of the slope is taken out, leaving the preset's hold.
-    slope = float(numpy.interp(lag_preset, lag, numpy.gradient(lag_current, lag)))
-    values["g_preset"] = -slope - 1 / values["r_lag"]
-    if not values["g_preset"] > 0:
-        raise FitError(f"the lag preset holds with {values['g_preset'] * 1e6:.3g} uS")
+    lag, lag_current, x_wake = data[:, 0], data[:, 1], data[:, 3]
+    # The current that R_lag carries from X is taken out, leaving the preset's own.
+    values.update(fit_preset(lag, lag_current - (x_wake - lag) / values["r_lag"]))
+    rest = crossing(lag, lag_current, 0.0, "the lag node's current at wake")
+    values["i_limit"] = float(numpy.interp(rest, lag, numpy.abs(data[:, 7::2]).sum(axis=1)))
 
     simulate(folder, "start", start_deck(header, netlist))
     data = table(folder / "start.txt", 2)
@@ -693,11 +728,12 @@ def fit(folder, header, netlist, vdd, temp):
 
 # MODEL PARAMETERS AND DECKS
 
-PARAMETERS = ("gm1", "i_tail", "v_offset", "x_rest", "i_rest", "v_rest", "i_rest_offset", "c_x", "x_top", "r_lag", "c_lag", "lag_preset", "g_preset",
-              "lag_floor", "i_floor", "v_floor",
-              "i_idle", "x_idle", "v_sink", "i_source_floor", "v_source", "i_limit", "is_pass", "vt_pass", "n_pass", "lambda_pass",
-              "sigma_pass", "ratio",
-              "lambda_source", "vsd_light", "x_supply", "gate_supply", "c_gate_supply", "vin_fit", "c_gate", "c_gd", "c_xg", "beta", "r_string", "r_tree", "c_ff", "c_fb", "t_start")
+PARAMETERS = ("gm1", "i_tail", "v_offset", "x_rest", "i_rest", "v_rest", "i_rest_offset", "c_x", "r_lag", "c_lag",
+              "t_detect", "lag_preset", "preset_1", "preset_2", "preset_3", "lag_floor", "i_floor", "v_floor",
+              "i_idle", "x_idle", "v_sink", "i_source_floor", "v_source", "i_limit", "lambda_source", "vsd_light",
+              "x_supply", "gate_supply", "c_gate_supply", "vin_fit", "c_gate", "c_gd", "c_xg",
+              "is_pass", "vt_pass", "n_pass", "lambda_pass", "sigma_pass", "ratio",
+              "beta", "r_string", "r_tree", "c_ff", "c_fb", "t_start")
 
 
 def model_card(values, name="stringtrim_ldo_fit"):

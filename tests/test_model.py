@@ -292,3 +292,49 @@ def test_model_card_needs_every_parameter():
         model.model_card({"gm1": 1e-5})
     card = model.model_card({key: 1.0 for key in model.PARAMETERS})
     assert card.startswith(".model stringtrim_ldo_fit stringtrim_ldo_model gm1=1 ")
+
+
+# LAG PRESET
+
+def test_preset_cubic_known_answer():
+    lag = numpy.linspace(0.2, 0.9, 351)
+    shift = lag - 0.5
+    current = -(20e-6 * shift - 80e-6 * shift ** 2 + 1e-3 * shift ** 3)
+    values = model.fit_preset(lag, current)
+    assert values["lag_preset"] == pytest.approx(0.5, abs=1e-4)
+    assert values["preset_1"] == pytest.approx(20e-6, rel=1e-3)
+    assert values["preset_2"] == pytest.approx(-80e-6, rel=1e-3)
+    assert values["preset_3"] == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_preset_that_pushes_the_lag_node_away_fails():
+    lag = numpy.linspace(0.2, 0.9, 351)
+    with pytest.raises(model.FitError):
+        model.fit_preset(lag, 20e-6 * (lag - 0.5))
+
+
+# SATURATION DETECTOR
+
+STAGE = {"gm1": 20e-6, "i_tail": 2e-6, "v_offset": 1e-3}
+
+
+def detector_sweep(trip=0.06):
+    vd = numpy.linspace(-0.3, 0.3, 1201)
+    wake = numpy.where(numpy.abs(vd - 1e-3) > trip, 1.8, 0.0)
+    return vd, wake
+
+
+def test_detector_known_answer():
+    vd, wake = detector_sweep()
+    assert model.fit_detector(vd, wake, 1.8, STAGE) == pytest.approx(math.tanh(20e-6 * 0.06 / 2e-6), abs=2e-3)
+
+
+def test_detector_sweep_in_either_order():
+    vd, wake = detector_sweep(trip=0.1)
+    assert model.fit_detector(vd[::-1], wake[::-1], 1.8, STAGE) == pytest.approx(math.tanh(1.0), abs=2e-3)
+
+
+def test_detector_that_never_trips_fails():
+    vd, _ = detector_sweep()
+    with pytest.raises(model.FitError):
+        model.fit_detector(vd, numpy.zeros_like(vd), 1.8, STAGE)

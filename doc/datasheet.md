@@ -82,20 +82,20 @@ The trim program measures the output at code 8, 27 C and 1.8 V in, picks the cod
 
 ## Model
 
-The Verilog-A model (model/stringtrim_ldo.va, compiled by OpenVAF) carries the loop as the plan writes it: the first stage's transconductance and tail current with its offset, X's own conductance and capacitance, the lag network with its preset and floor, the class-AB sink and source tied to the idle current at balance with the sink limited at wake, the class-AB output conductance at GATE, the gate node with its 1/N replica, an EKV pass device, the string with its tap table and tap tree, the reference start, the park switch and the currents that the input's ripple drives into X and GATE. Its parameters come from block runs on the same netlist that signoff simulates, at the corner where the model is used (stringtrim/model.py). The model bench fits them at each corner and runs load_step on the model and on the transistors, and `make model` adds the wake, the loop gain, a ripple sweep and a duty cycle.
+The Verilog-A model (model/stringtrim_ldo.va, compiled by OpenVAF) carries the loop as the plan writes it: the first stage's transconductance and tail current with its offset, X's own conductance and capacitance, the lag network with its floor and the preset that the saturation detector trips, the class-AB sink and source tied to the idle current at balance with the sink limited at wake, the class-AB output conductance at GATE, the gate node with its 1/N replica, an EKV pass device, the string with its tap table and tap tree, the reference start, the park switch and the currents that the input's ripple drives into X and GATE. Its parameters come from block runs on the same netlist that signoff simulates, at the corner where the model is used (stringtrim/model.py). The model bench fits them at each corner and runs load_step on the model and on the transistors, and `make model` adds the wake, the loop gain, a ripple sweep and a duty cycle.
 
 | Corner | Undershoot, model (mV) | Undershoot, transistors (mV) | Worst error (%) | Worst wake, model (us) | Worst wake, transistors (us) | Margin at 10 uA, model and transistors (degrees) | Margin at 1 mA, model and transistors (degrees) |
 |---|---|---|---|---|---|---|---|
-| tt | 26.7, 39.0, 26.3 | 27.3, 40.9, 26.8 | 4.7 | 4.97 | 3.07 | 72.5, 69.4 | 63.7, 62.6 |
-| ss | 33.4, 42.2, 33.6 | 35.6, 45.1, 39.0 | 13.9 | 3.68 | 5.97 | 76.2, 73.8 | 61.2, 61.0 |
-| ff | 23.0, 35.7, 22.9 | 23.6, 37.8, 23.5 | 5.5 | 6.19 | 1.79 | 69.0, 65.6 | 65.1, 63.3 |
+| tt | 26.7, 39.0, 26.4 | 27.3, 40.9, 26.8 | 4.7 | 1.85 | 3.07 | 72.5, 69.4 | 63.7, 62.6 |
+| ss | 33.5, 42.2, 33.6 | 35.6, 45.1, 39.0 | 13.9 | 5.11 | 5.97 | 76.2, 73.8 | 61.2, 61.0 |
+| ff | 23.0, 35.7, 22.9 | 23.6, 37.8, 23.5 | 5.5 | 2.33 | 1.79 | 69.0, 65.6 | 65.1, 63.3 |
 
-The undershoots are those of the three steps of load_step, from the model bench. The wake and the margins come from `make model`, which runs the transistors' wakeup and loop_gain benches through `signoff sim` on the extracted core beside the model. The model meets the specification's 15% at every corner. It misses the plan's 10% at ss on the step 30 us after a release, which the design note on the model explains, and that budget stays in signoff/pending. The phase margins agree within 4 degrees. The wake does not agree: the model wakes 1.6 times slower than the transistors at tt and 3.5 times slower at ff, and faster at ss. The wake is a large-signal sequence of the reference start, the detector, the preset and the sink limit, which the model carries only through their fitted end points, so we use the model for neither wake time nor settling after a wake.
+The undershoots are those of the three steps of load_step, from the model bench. The wake and the margins come from `make model`, which runs the transistors' wakeup and loop_gain benches through `signoff sim` on the extracted core beside the model. The model meets the specification's 15% at every corner. It misses the plan's 10% at ss on the step 30 us after a release, which the design note on the model explains, and that budget stays in signoff/pending. The phase margins agree within 4 degrees. The wake, a large-signal sequence of the reference start, the detector, the preset and the sink limit, agrees only roughly: the worst of six wakes is 40% short of the transistors' at tt, 14% short at ss and 30% long at ff. We read the shape of a wake from the model, not its time to 1%.
 
 The model carries two records that are too long for CI. Both are plots from the model alone, at the parameters fitted at each corner.
 
 - Ripple rejection from 100 Hz to 1 MHz at 1.5 V in and 1 mA. At tt the same sweep on the extracted core agrees within 1.2 dB up to 30 kHz. Above that the transistors' rejection falls to 31.5 dB at 100 kHz and 22.6 dB at 1 MHz, while the model's stays near 38 dB, because the model's ripple currents are fitted at 10 kHz and the paths that couple the input into X and GATE at higher frequencies are not in it. The model's curve stands for the transistors only below about 30 kHz.
-- A duty cycle of 1 ms at tt: EN high for 100 us in every 250 us, with 1 mA drawn while awake. The input current shows the wake ramp, the 1 mA load and the idle, and the output between wakes falls slowly through the string and the 10 nF. As said above, the model's wake times are not to be read from it.
+- A duty cycle of 1 ms at tt: EN high for 100 us in every 250 us, with 1 mA drawn while awake. The input current shows the wake ramp, the 1 mA load and the idle, and the output between wakes falls slowly through the string and the 10 nF. The first wake from a long power-down settles in 1.9 us and each later wake, from an output that fell only 15 mV during the 150 us sleep, in 0.3 us (model, tt).
 
 ![Ripple rejection, model](plots/model_ripple.png)
 

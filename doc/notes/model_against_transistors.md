@@ -19,6 +19,15 @@ Attempts 1 and 2 matched the settled step through errors that cancelled. The sym
 
 Attempt 4 meets the specification's 15% at every corner, and the plan's 5% at tt and 10% at ff. At ss the return 30 us after a release misses the 10% budget with 13.9% (33.6 against 39.0 mV). Through the release and the 30 us that follow, the model's output stays within 1 mV of the transistors'. The return comes just as the output, bleeding down through 10 uA, passes its regulation level. In the transistors the pass gate is still near VIN at that moment, and in the model it has already started down, because the model's release overshoot is 1.1 mV lower. Here 1.1 mV of overshoot goes with 5.4 mV of undershoot. We take this case to be ill-conditioned rather than a missing mechanism, and it stays listed in signoff/pending with this figure.
 
+## Wake
+
+The first model woke 1.6 times slower than the transistors at tt and 3.5 times slower at ff, overshooting and settling from above. The waveforms showed its lag node 0.1 V over the transistors' at the end of the slew. Two terms of the model caused it.
+
+- The preset was a conductance about a level taken with X at its wake level, so R_lag's current from X was counted twice and the preset held the lag node 46 mV high at tt. The preset's own current is now fitted as a cubic in the lag node, with R_lag's share taken out of the sweep.
+- The preset faded as the eighth power of the tail's steering, so it let go of the lag node long before the detector does. The model now trips it where the detector raises WAKE in the first-stage sweep, at 64% of the tail on one side, and the push mirror saturates at VIN rather than at a fitted top level of X.
+
+The worst wake of the six is now 1.85 us against 3.07 us at tt, 5.11 against 5.97 us at ss and 2.33 against 1.79 us at ff (`make model`). That is close enough to read the shape of a wake from the model, but not its time to 1%.
+
 ## Operating points
 
 The model's operating point with EN high at first gave NaN, because pow() takes its derivative through a logarithm, which has no value at zero. Powers are now written as products, and tanh is clipped beyond an argument of 20. ngspice still reports a singular matrix on its first Newton step for an operating point with EN high and then finds the point by gmin stepping. The model bench's load step starts with EN low and meets no such warning. `make model`, whose loop gain and ripple runs start with EN high, accepts the warning only where the log then reports that stepping completed.

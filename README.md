@@ -58,9 +58,9 @@ make layout             # the drawn core, then signoff run on the three cells an
 make test               # gm/ID tables, pytest, the drawn core and signoff run on each configuration
 ```
 
-`signoff` is a tool this project needs: it runs the benches at every corner and judges each figure against the specification. Only SIGNOFF PASS, the last line of its output, is signed off. While a row or part stands in signoff/pending the verdict is SIGNOFF OPEN.
+`signoff` is a tool this project needs: it runs the benches at every corner and judges each figure against the specification. Only SIGNOFF PASS, the last line of its output, is signed off. While a row of the specification or a planted fault fails and stands in signoff/pending, the verdict is SIGNOFF OPEN. The project's own items in that list (keys without a colon) are records of misses outside CI and are printed with it.
 
-`make sim` and `make trim SEED=7` run on the extracted core once `make gds` has drawn it. `make trim` trims mismatch draw 7 at tt and prints VOUT before and after. Other targets are `make gds` (the drawn core in build/layout, from the kit's Magic device generators and the scripts in layout/), `make gmid` (gm/ID tables in build/gmid), `make review` and `make mismatch` (the design review cases and the 30-sample mismatch record, outside CI) `make plots` (the datasheet plots and the layout picture in doc/plots, drawn by stringtrim/plots.py and layout/picture.py) and `make model`. `make model` fits the model at tt, ss and ff through the model bench, runs wakeup and loop_gain on the transistors beside it, prints the model against the transistors for undershoot, wake time and phase margin, and draws the model's ripple sweep and duty cycle (stringtrim/model_record.py). It takes about 6 minutes on 8 cores.
+`make sim` and `make trim SEED=7` run on the extracted core once `make gds` has drawn it. `make trim` trims mismatch draw 7 at tt and prints VOUT before and after. Other targets are `make gds` (the drawn core in build/layout, from the kit's Magic device generators and the scripts in layout/), `make gmid` (gm/ID tables in build/gmid), `make review` and `make mismatch` (the design review cases and the 30-sample mismatch record, outside CI), `make plots` (the datasheet plots and the layout picture in doc/plots, drawn by stringtrim/plots.py and layout/picture.py) and `make model`. `make model` fits the model at tt, ss and ff through the model bench, runs wakeup and loop_gain on the transistors beside it, prints the model against the transistors for undershoot, wake time and phase margin, and draws the model's ripple sweep and duty cycle (stringtrim/model_record.py). It takes about 6 minutes on 8 cores.
 
 ## Repository
 

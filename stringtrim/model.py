@@ -22,7 +22,6 @@ VOUT = 1.2
 FULL_LOAD = 1e-3
 LIGHT_LOAD = 10e-6
 BIAS_LOWEST = 0.2e-6
-CORNERS = {"tt": (27.0, 1.8, "nom"), "ss": (-20.0, 1.5, "high"), "ff": (85.0, 1.9, "low")}
 
 # X SWEEP FOR THE CLASS-AB LAW, FINE ENOUGH FOR THE 1 MA POINT
 X_LOW = 0.25
@@ -330,9 +329,14 @@ def table(path, columns):
     return data
 
 
+def printed_values(log, name):
+    """Every value printed under a name, in order."""
+    return [float(match[2]) for match in map(PRINTED.match, (line.strip() for line in log.splitlines()))
+            if match and match[1] == name]
+
+
 def printed(log, name):
-    values = [float(match[2]) for match in map(PRINTED.match, (line.strip() for line in log.splitlines()))
-              if match and match[1] == name]
+    values = printed_values(log, name)
     if len(values) != 1:
         raise FitError(f"{name} printed {len(values)} times, expected once")
     return values[0]
@@ -778,8 +782,7 @@ def compile_model(folder):
 
 
 def undershoots(log):
-    values = [float(match[2]) for match in map(PRINTED.match, (line.strip() for line in log.splitlines()))
-              if match and match[1] == "undershoot_mv"]
+    values = printed_values(log, "undershoot_mv")
     if len(values) != 3 or not all(math.isfinite(value) and value > 0 for value in values):
         raise FitError(f"load_step printed {values} for its undershoots, expected three positive values")
     return values

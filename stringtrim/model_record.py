@@ -28,9 +28,6 @@ DUTY_EDGE = 10e-9
 SETTLE_BAND = 0.01
 SETTLE_WINDOW = 10e-6
 
-PRINTED = re.compile(rf"^(\w+)\s*=\s*({model.NUMBER})\s*$")
-
-
 class RecordError(Exception):
     pass
 
@@ -45,11 +42,6 @@ def corner_conditions(header):
     if len(temps) != 1 or len(supplies) != 1:
         raise RecordError(f"{header} gives {len(temps)} temperatures and {len(supplies)} supplies, expected one each")
     return float(temps[0]), float(supplies[0])
-
-
-def printed_values(text, name):
-    return [float(match[2]) for match in map(PRINTED.match, (line.strip() for line in text.splitlines()))
-            if match and match[1] == name]
 
 
 def transistor_values(path):
@@ -171,19 +163,19 @@ def record_corner(run, corner):
     except model.FitError as error:
         raise RecordError(str(error)) from None
 
-    figures = {"undershoot_model": printed_values(log, "undershoot_model_mv"),
-               "undershoot_transistors": printed_values(log, "undershoot_transistors_mv")}
+    figures = {"undershoot_model": model.printed_values(log, "undershoot_model_mv"),
+               "undershoot_transistors": model.printed_values(log, "undershoot_transistors_mv")}
     if len(figures["undershoot_model"]) != 3 or len(figures["undershoot_transistors"]) != 3:
         raise RecordError(f"{source / 'command.log'} does not hold three undershoots of each")
     wake_log = run_model(folder, "wakeup", model_deck("wakeup", values, temp, vdd, osdi))
-    figures["wake_model"] = printed_values(wake_log, "t_settle_us")
+    figures["wake_model"] = model.printed_values(wake_log, "t_settle_us")
     if len(figures["wake_model"]) != WAKES:
         raise RecordError(f"the model's wakeup printed {len(figures['wake_model'])} wake times, expected {WAKES}")
     figures["margin_model"] = {}
     for load in LOADS:
         loop_log = run_model(folder, f"loop_gain_{load}", model_deck("loop_gain", values, temp, vdd, osdi,
                                                                        f".param iload={load}"))
-        margin = printed_values(loop_log, "pm_deg")
+        margin = model.printed_values(loop_log, "pm_deg")
         if len(margin) != 1:
             raise RecordError(f"the model's loop gain at {load} A printed {len(margin)} margins")
         figures["margin_model"][load] = margin[0]

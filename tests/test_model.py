@@ -267,6 +267,11 @@ def test_undershoots_missing_or_garbled_fail(case):
         model.undershoots((CASES / case).read_text())
 
 
+def test_printed_values_in_order():
+    text = "t_settle_us = 3.07\nother = 1\nt_settle_us = 0.55\n"
+    assert model.printed_values(text, "t_settle_us") == [3.07, 0.55]
+
+
 def test_printed_value_must_appear_once():
     assert model.printed("top_a = 1.0e-06\n", "top_a") == 1e-6
     with pytest.raises(model.FitError):

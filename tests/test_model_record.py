@@ -62,8 +62,3 @@ def test_unsettled_wake_fails():
     time, vout = settling(tau=20e-6)
     with pytest.raises(model_record.RecordError):
         model_record.settle_times(time, vout, [10e-6], [60e-6])
-
-
-def test_printed_values_in_order():
-    text = "t_settle_us = 3.07\nother = 1\nt_settle_us = 0.55\n"
-    assert model_record.printed_values(text, "t_settle_us") == [3.07, 0.55]

@@ -8,19 +8,13 @@ from tracks import device, label, place, rect, shapes, snap, wire, write
 library = gdstk.Library()
 top = library.new_cell("beta_ref")
 
-core = device(library, "nfet_w4_l4")
-mirror = device(library, "pfet_lvt_w1_l4")
-clamp_n = device(library, "nfet_w0p42_l0p5")
-clamp_p = device(library, "pfet_w0p42_l0p5")
-sense_n = device(library, "nfet_w1_l1")
-inject_n = device(library, "nfet_w0p42_l1")
-resistor = device(library, "res_high_po_w0p69_l60_x6")
-kick = device(library, "mim_w5_l5")
-
 RING = 0.085  # half the ring's li width
 IMPLANT = 0.125  # implant beyond the ring
 MARGIN = 0.5
-GAP = 0.5  # between the small devices
+GAP = 0.5  # between rings that are not shared
+JOG = 0.65  # S/D risers of L 0.5 devices step out to this offset above the device
+TRACK = 0.9  # met3 track pitch in a channel
+COLUMN = 1.0  # met4 column pitch
 
 
 def via(x, y, lower, upper):
@@ -35,296 +29,305 @@ def size(cell):
 
 def pins(reference):
     """Centres of a MOS's met1 strips (left and right diffusion, top and bottom gate) and its ring's li box."""
-    centre = [((x0 + x1) / 2, (y0 + y1) / 2) for x0, y0, x1, y1 in shapes(reference, "met1")]
+    boxes = shapes(reference, "met1")
+    centre = [((x0 + x1) / 2, (y0 + y1) / 2) for x0, y0, x1, y1 in boxes]
     li = shapes(reference, "li")
+    left = min(range(4), key=lambda i: centre[i][0])
+    right = max(range(4), key=lambda i: centre[i][0])
     return {
-        "left": min(centre), "right": max(centre),
+        "left": centre[left], "right": centre[right],
+        "left_top": boxes[left][3], "right_top": boxes[right][3],
         "bottom": min(centre, key=lambda c: c[1]), "top": max(centre, key=lambda c: c[1]),
         "ring": (min(b[0] for b in li), min(b[1] for b in li), max(b[2] for b in li), max(b[3] for b in li)),
     }
 
 
-def tie(reference, side):
-    """A diffusion strip joined on met1 to the ring beside it."""
-    p = pins(reference)
-    x, y = p[side]
-    ring = p["ring"][0] + RING if side == "left" else p["ring"][2] - RING
-    via(ring, y, "li", "met1")
-    wire(top, "met1", [(x, y), (ring, y)], 0.23)
+# DEVICES
+# Each entry: instance, cell, left strip, right strip, gate. "tie" joins a source to the ring beside it,
+# "bridge" joins a strip to the facing strip of the next device on met1, and a gate of the left strip's net
+# is joined to that strip (a diode).
+CORE = "nfet_w4_l4"
+CASCODE_N = "nfet_lvt_w4_l1"
+MIRROR = "pfet_lvt_w1_l8"
+CASCODE_P = "pfet_lvt_w8_l0p5"
+SWITCH_N = "nfet_w0p42_l0p5"
+SWITCH_P = "pfet_w0p42_l0p5"
+HOLD_N = "nfet_w0p42_l4"
+HOLD_P = "pfet_w0p42_l4"
+INJECT = "nfet_w0p42_l1"
+CLEAR = "nfet_w1_l1"
 
+# rows bottom to top, each with its ring's net; a None entry leaves a gap instead of a shared ring
+ROWS = [
+    ("VSS", [  # output copy, then K = 4 units around xn1
+        ("xnout", CORE, "nout", "tie", "ngate"),
+        ("xn2a", CORE, "ncore", "degeneration", "ngate"),
+        ("xn2b", CORE, "ncore", "degeneration", "ngate"),
+        ("xn1", CORE, "ndiode", "tie", "ngate"),
+        ("xn2c", CORE, "ncore", "degeneration", "ngate"),
+        ("xn2d", CORE, "ncore", "degeneration", "ngate"),
+    ]),
+    ("VSS", [  # NMOS cascodes over their devices
+        ("xncout", CASCODE_N, "IBIAS", "nout", "ngate"),
+        ("xnc2a", CASCODE_N, "pgate", "ncore", "ngate"),
+        ("xnc2b", CASCODE_N, "pgate", "ncore", "ngate"),
+        ("xnc1", CASCODE_N, "ngate", "ndiode", "ngate"),
+        ("xnc2c", CASCODE_N, "pgate", "ncore", "ngate"),
+        ("xnc2d", CASCODE_N, "pgate", "ncore", "ngate"),
+    ]),
+    ("VSS", [  # clamps, local inverter, latch and injector
+        ("xclampn", SWITCH_N, "ngate", "bridge", "ENB"),
+        ("xclampnlocal", SWITCH_N, "clampsource", "tie", "disable"),
+        ("xdisablen", SWITCH_N, "disable", "tie", "EN"),
+        ("xsetn", SWITCH_N, "tie", "running", "disable"),
+        ("xswitch", SWITCH_N, "tie", "bridge", "EN"),
+        ("xinject", INJECT, "injectsource", "pgate", "inject"),
+        ("xholdn", HOLD_N, "running", "tie", "inject"),
+        None,
+        ("xclearn", CLEAR, "inject", "tie", "ngate"),
+    ]),
+    ("VIN", [  # mirror interdigitated, then the latch's copy
+        ("xp3a", MIRROR, "pdiode", "tie", "pgate"),
+        ("xp4a", MIRROR, "pcore", "tie", "pgate"),
+        ("xp4b", MIRROR, "pcore", "tie", "pgate"),
+        ("xp3b", MIRROR, "pdiode", "tie", "pgate"),
+        ("xclearp", MIRROR, "running", "tie", "pgate"),
+    ]),
+    ("VIN", [  # PMOS cascodes, clamp, local inverter and latch
+        ("xpc3", CASCODE_P, "ngate", "pdiode", "pgate"),
+        ("xpc4", CASCODE_P, "pgate", "pcore", "pgate"),
+        ("xclampp", SWITCH_P, "pgate", "tie", "EN"),
+        ("xdisablep", SWITCH_P, "tie", "disable", "EN"),
+        ("xsetp", SWITCH_P, "inject", "tie", "EN"),
+        ("xholdp", HOLD_P, "tie", "inject", "running"),
+    ]),
+]
+PORTS = ["VIN", "VSS", "EN", "ENB", "IBIAS"]
+SHORT = (SWITCH_N, SWITCH_P, CASCODE_P)  # L 0.5, whose strips sit too close to the gate's riser
 
-def dummy(reference, upper="met1"):
-    """Both diffusion strips and the gate joined over the top gate strip and tied to the top ring."""
-    p = pins(reference)
-    (x_left, y), (x_right, _), (x_gate, y_gate) = p["left"], p["right"], p["top"]
-    ring = p["ring"][3] - RING
-    rect(top, "met1", x_left - 0.115, y, x_right + 0.115, y_gate + 0.115)
-    wire(top, "met1", [(x_gate, y_gate), (x_gate, ring)], 0.29)
-    via(x_gate, ring, "li", upper)
-
-
-def diode(reference):
-    """Left diffusion strip joined to the top gate strip."""
-    p = pins(reference)
-    rect(top, "met1", p["left"][0] - 0.115, p["left"][1], p["left"][0] + 0.2, p["top"][1] + 0.115)
-
-
-def gate(reference, side, shift=0.0):
-    """Via on a gate strip, moved out where an L 0.5 device's pad would come near its diffusion strips."""
-    x, y = pins(reference)[side]
-    y += shift if side == "top" else -shift
-    via(x, y, "met1", "met2")
-    return x, y
-
-
-def riser(x, y, reach, bus):
-    """A met2 stub from a pin to reach, then a met3 column to a met2 bus."""
-    wire(top, "met2", [(x, y), (x, reach)])
-    via(x, reach, "met2", "met3")
-    wire(top, "met3", [(x, reach), (x, bus)])
-    via(x, bus, "met2", "met3")
-
-
-def column_via(x, ys):
-    for y in ys:
-        via(x, y, "met2", "met3")
-    wire(top, "met3", [(x, min(ys)), (x, max(ys))])
-
-
-# PLACEMENT
-# Cells of one kind share their ring, so the pitch is the ring's outer width less one ring width.
-core_w, core_h = size(core)
-mirror_w, mirror_h = size(mirror)
+resistor = device(library, "res_high_po_w0p69_l60_x6")
+capacitor = device(library, "mim_w5_l5")
 res_short, res_long = size(resistor)  # laid on its side
-pitch = core_w - 2 * IMPLANT - 2 * RING
-row_pitch = core_h - 2 * IMPLANT - 2 * RING
 
-y_resistor = MARGIN + res_short / 2
-x_resistor = MARGIN + res_long / 2
-y_b = MARGIN + res_short + 1.0 + core_h / 2
-y_a = y_b + row_pitch
-y_p = y_a + core_h / 2 + 1.5 + mirror_h / 2
-x_core = [MARGIN + core_w / 2 + pitch * i for i in range(7)]
-centre = x_core[3]
-x_mirror = [centre + (i - 2.5) * pitch for i in range(6)]
-
-# degeneration: dummy, four units, dummy
-res = place(top, resistor, x_resistor, y_resistor, rotation=math.pi / 2)
-# row A: dummy, K K, xn1, K K, dummy; row B: dummy, xnout, dummy under xn1
-row_a = [place(top, core, x, y_a) for x in x_core]
-row_b = [place(top, core, x, y_b) for x in x_core[2:5]]
-# mirror: dummy, xp3 xp4 xp4 xp3, dummy, each side two units
-row_p = [place(top, mirror, x, y_p) for x in x_mirror]
-
-# COLUMNS (met3, vertical)
-x_row_end = x_core[6] + core_w / 2
-column = {"vss": x_core[0], "degeneration": 1.8, "ibias": 13.0, "ngate": x_row_end + 0.9, "pgate": x_row_end + 1.9}
-
-# small devices beside the core: xclampn, xsense, xhold, xinject, xswitch, then the kick capacitor
-y_small = y_a - 2.0
-small = []
-x = column["pgate"] + 2.7
-for cell in [clamp_n, sense_n, clamp_n, inject_n, clamp_n]:
-    w, _ = size(cell)
-    small.append(place(top, cell, x + w / 2, y_small))
-    x += w + GAP
-xclampn, xsense, xhold, xinject, xswitch = small
-x_clampp = pins(xclampn)["top"][0]
-xclampp = place(top, clamp_p, x_clampp, y_p)
-# The sense column clears xswitch and keeps 1.34 um from the MIM.
-column["sense"] = x - GAP + 0.15
-x_kick, y_kick = column["sense"] + 4.9, y_small
-place(top, kick, x_kick, y_kick)
-
-# TRACKS (met2, horizontal)
-track = {
-    "vss_rail": y_resistor + res_short / 2 - IMPLANT - RING,
-    "vss_ring_a": pins(row_a[0])["ring"][3] - RING,
-    "ngate_a": pins(row_a[3])["top"][1],
-    "pgate_a": y_a + 1.0,
-    "vss_a": y_a,
-    "degeneration_a": y_a - 1.0,
-    "ibias_b": y_b + 0.8,
-    "vss_b": y_b - 0.8,
-    "vin_p": pins(row_p[0])["ring"][3] - RING,
-    "pgate_p": pins(row_p[1])["top"][1],
-    "ngate_p": y_p,
-    "pgate_clampp": y_p,
-    "enb": y_small + 2.6,
-    "sense": y_small + 3.3,
-    "en": y_small + 5.0,
-    "ngate_small": y_small - 2.3,
-    "pgate_small": y_small - 3.0,
-}
-reach = 1.3  # pin stubs clear the small devices' rings
+# LEFT COLUMNS (met4, vertical)
+x_degeneration = MARGIN + 0.5
+x_vin = x_degeneration + COLUMN
+x_vss = x_vin + COLUMN
+x_rows = x_vss + 1.5
 
 # DEGENERATION RESISTOR
 # pads bottom to top at each end, strips 1 and 6 the dummies
+x_resistor = x_rows + res_long / 2
+y_resistor = MARGIN + res_short / 2
+res = place(top, resistor, x_resistor, y_resistor, rotation=math.pi / 2)
 pads = shapes(res, "met1")
 left = sorted([p for p in pads if p[0] < x_resistor], key=lambda p: p[1])
 right = sorted([p for p in pads if p[0] > x_resistor], key=lambda p: p[1])
 ring_bottom = y_resistor - res_short / 2 + IMPLANT + RING
+vss_rail = y_resistor + res_short / 2 - IMPLANT - RING
 
 
-def bridge(a, b):
+def bridge_pads(a, b):
     rect(top, "met1", max(a[0], b[0]), min(a[1], b[1]), min(a[2], b[2]), max(a[3], b[3]))
 
 
-bridge(right[1], right[2])  # segment1
-bridge(left[2], left[3])  # segment2
-bridge(right[3], right[4])  # segment3
-bridge(left[4], left[5])  # xr4 to VSS
+bridge_pads(right[1], right[2])  # segment1
+bridge_pads(left[2], left[3])  # segment2
+bridge_pads(right[3], right[4])  # segment3
+bridge_pads(left[4], left[5])  # xr4 to VSS
 for end in (left, right):
     x_end = (end[0][0] + end[0][2]) / 2
     via(x_end, ring_bottom, "li", "met1")
     rect(top, "met1", end[0][0], ring_bottom, end[0][2], end[0][3])
-    via(x_end, track["vss_rail"], "li", "met2")
-    rect(top, "met1", end[5][0], end[5][1], end[5][2], track["vss_rail"])
+    via(x_end, vss_rail, "li", "met2")
+    rect(top, "met1", end[5][0], end[5][1], end[5][2], vss_rail)
 for x in range(8, int(res_long) - 4, 8):
-    via(MARGIN + x, track["vss_rail"], "li", "met2")
-wire(top, "met2", [(MARGIN, track["vss_rail"]), (x_kick + 3.4, track["vss_rail"])])
+    via(x_rows + x, vss_rail, "li", "met2")
+wire(top, "met2", [(x_vss, vss_rail), (x_rows + res_long, vss_rail)])
+via(x_vss, vss_rail, "met2", "met4")
+x_pad = (left[1][0] + left[1][2]) / 2
 y_degeneration = (left[1][1] + left[1][3]) / 2
-via(column["degeneration"], y_degeneration, "met1", "met3")
-wire(top, "met3", [(column["degeneration"], y_degeneration), (column["degeneration"], track["degeneration_a"])])
-via(column["degeneration"], track["degeneration_a"], "met2", "met3")
+via(x_pad, y_degeneration, "met1", "met3")
+wire(top, "met3", [(x_pad, y_degeneration), (x_degeneration, y_degeneration)])
+via(x_degeneration, y_degeneration, "met3", "met4")
 
-# ROW A
-n1 = pins(row_a[3])
-dummy(row_a[0], "met2")
-dummy(row_a[6], "met2")
-for reference in row_a[1:6]:
+# PLACEMENT
+# Cells of one kind share their ring, so neighbours overlap by one ring width and its implant.
+placed = []  # (row index, name, reference, left, right, gate, cell)
+row_top = []
+row_centre = []
+y_bottom = y_resistor + res_short / 2 + 1.5
+for index, (ring_net, row) in enumerate(ROWS):
+    height = max(size(device(library, entry[1]))[1] for entry in row if entry)
+    y = y_bottom + height / 2
+    x = x_rows
+    previous = None
+    for entry in row:
+        if entry is None:
+            x += GAP
+            previous = None
+            continue
+        name, cell_name, left_net, right_net, gate_net = entry
+        cell = device(library, cell_name)
+        width, _ = size(cell)
+        if previous is not None:
+            x -= 2 * IMPLANT + 2 * RING
+        reference = place(top, cell, x + width / 2, y)
+        placed.append((index, name, reference, left_net, right_net, gate_net, cell_name))
+        x += width
+        previous = cell
+    row_top.append(y + height / 2)
+    row_centre.append(y)
+    y_bottom = y + height / 2  # the channel above is added below, once its tracks are known
+    ROWS[index] = (ring_net, row, y_bottom)
+    # room for the channel; set from the count of nets, with one spare
+    nets = {n for e in placed if e[0] == index for n in e[3:6]} - {"tie", "bridge", "clampsource", "injectsource"}
+    y_bottom += 0.9 + TRACK * (len(nets) + 1)
+
+# PINS
+# Every pin rises on met2 from its strip into the channel above its row, where each net has a met3 track.
+risers = {}  # (row, net) -> list of met2 paths from the pin
+
+
+def riser(row, net, path):
+    risers.setdefault((row, net), []).append(path)
+
+
+tie_contacts = []
+for index, name, reference, left_net, right_net, gate_net, cell_name in placed:
     p = pins(reference)
-    via(p["top"][0], track["vss_ring_a"], "li", "met2")
-    via(p["top"][0], track["ngate_a"], "met1", "met2")
-for reference in row_a[1:3] + row_a[4:6]:
-    p = pins(reference)
-    via(p["left"][0], track["pgate_a"], "met1", "met2")
-    via(p["right"][0], track["degeneration_a"], "met1", "met2")
-diode(row_a[3])
-via(n1["right"][0], track["vss_a"], "met1", "met2")
-wire(top, "met2", [(column["vss"], track["vss_ring_a"]), (x_core[6], track["vss_ring_a"])])
-wire(top, "met2", [(x_core[1], track["ngate_a"]), (pins(xsense)["top"][0], track["ngate_a"])])
-wire(top, "met2", [(pins(row_a[1])["left"][0], track["pgate_a"]), (column["pgate"], track["pgate_a"])])
-wire(top, "met2", [(column["vss"], track["vss_a"]), (n1["right"][0], track["vss_a"])])
-wire(top, "met2", [(column["degeneration"], track["degeneration_a"]),
-                   (pins(row_a[5])["right"][0], track["degeneration_a"])])
+    short = cell_name in SHORT
+    ring = p["ring"]
 
-# ROW B
-nout = pins(row_b[1])
-dummy(row_b[0])
-dummy(row_b[2])
-via(*nout["top"], "met1", "met2")
-via(*n1["bottom"], "met1", "met2")
-wire(top, "met2", [nout["top"], n1["bottom"]])
-via(nout["left"][0], track["ibias_b"], "met1", "met2")
-via(nout["right"][0], track["vss_b"], "met1", "met2")
-wire(top, "met2", [(nout["left"][0], track["ibias_b"]), (column["ibias"], track["ibias_b"])])
-wire(top, "met2", [(column["vss"], track["vss_b"]), (nout["right"][0], track["vss_b"])])
-via(column["ibias"], track["ibias_b"], "met2", "met3")
-wire(top, "met3", [(column["ibias"], track["ibias_b"]), (column["ibias"], MARGIN + 0.5)])
-column_via(column["vss"], [track["vss_rail"], track["vss_b"], track["vss_a"], track["vss_ring_a"]])
+    # bridges and ties on met1
+    if right_net == "bridge":
+        following = next(e for e in placed if e[0] == index and e[2] is not reference
+                         and pins(e[2])["left"][0] > p["right"][0] and pins(e[2])["left"][0] - p["right"][0] < 3)
+        x_next, _ = pins(following[2])["left"]
+        wire(top, "met1", [p["right"], (x_next, p["right"][1])], 0.23)
+    for side, net in (("left", left_net), ("right", right_net)):
+        if net == "tie":
+            x, y = p[side]
+            ring_x = ring[0] + RING if side == "left" else ring[2] - RING
+            # Two ties on one shared ring segment take one contact, since overlapping cuts make a long mcon.
+            if not any(abs(ring_x - a) < 0.5 and abs(y - b) < 0.5 for a, b in tie_contacts):
+                via(ring_x, y, "li", "met1")
+                tie_contacts.append((ring_x, y))
+            wire(top, "met1", [(x, y), (ring_x, y)], 0.23)
 
-# MIRROR
-dummy(row_p[0], "met2")
-dummy(row_p[5], "met2")
-for reference in row_p[1:5]:
-    p = pins(reference)
-    via(p["top"][0], track["vin_p"], "li", "met2")
-    via(p["top"][0], track["pgate_p"], "met1", "met2")
-    tie(reference, "right")
-for reference in (row_p[1], row_p[4]):
-    via(pins(reference)["left"][0], track["ngate_p"], "met1", "met2")
-for reference in (row_p[2], row_p[3]):
-    diode(reference)
-wire(top, "met2", [(x_mirror[0], track["vin_p"]), (x_clampp, track["vin_p"])])
-wire(top, "met2", [(pins(row_p[1])["top"][0], track["pgate_p"]), (column["pgate"], track["pgate_p"])])
-wire(top, "met2", [(pins(row_p[1])["left"][0], track["ngate_p"]), (column["ngate"], track["ngate_p"])])
-column_via(column["ngate"], [track["ngate_small"], track["ngate_a"], track["ngate_p"]])
-column_via(column["pgate"], [track["pgate_small"], track["pgate_a"], track["pgate_clampp"], track["pgate_p"]])
+    # diode: gate joined to the left strip
+    if gate_net == left_net:
+        x_strip = p["left"][0]
+        rect(top, "met1", x_strip - 0.115, p["left"][1], x_strip + 0.115, p["top"][1])
+        rect(top, "met1", x_strip, p["top"][1] - 0.115, p["top"][0], p["top"][1] + 0.115)
 
-# SMALL DEVICES
-# Grounded sources join the ring beside them, and each ring drops to the rail from its corner.
-for reference, side in ((xclampn, "left"), (xsense, "left"), (xhold, "right"), (xswitch, "right")):
-    tie(reference, side)
-for reference, side in ((xclampn, 0), (xsense, 0), (xhold, 2), (xinject, 2), (xswitch, 2)):
-    ring = pins(reference)["ring"]
-    x, y = ring[side] + (RING if side == 0 else -RING), ring[1] + RING
-    via(x, y, "li", "met3")
-    wire(top, "met3", [(x, y), (x, track["vss_rail"])])
-    via(x, track["vss_rail"], "met2", "met3")
+    # S/D pins
+    # A short device's S/D risers step out above the device, clear of the gate's riser between them.
+    free = {"left": left_net not in ("tie", "bridge", "clampsource", "injectsource"),
+            "right": right_net not in ("tie", "bridge", "clampsource", "injectsource")}
+    y_above = ring[3] + RING + 0.3
+    for side, net in (("left", left_net), ("right", right_net)):
+        if not free[side]:
+            continue
+        x, _ = p[side]
+        y_pin = p[side + "_top"] - 0.16
+        via(x, y_pin, "met1", "met2")
+        path = [(x, y_pin)]
+        if short:
+            x_out = x - (JOG - 0.395) if side == "left" else x + (JOG - 0.395)
+            path += [(x, y_above), (x_out, y_above)]
+        riser(index, net, path)
 
-# xclampn: gate ENB, drain ngate
-x, y = gate(xclampn, "top", 0.04)
-riser(x, y, y_small + reach, track["enb"])
-x, y = pins(xclampn)["right"]
-via(x, y, "met1", "met3")
-wire(top, "met3", [(x, y), (x, track["ngate_small"])])
-via(x, track["ngate_small"], "met2", "met3")
-wire(top, "met2", [(column["ngate"], track["ngate_small"]), (x, track["ngate_small"])])
+    # gate pin, off the top strip
+    if gate_net != left_net:
+        x, y = p["top"]
+        if short:
+            y += 0.04
+        via(x, y, "met1", "met2")
+        riser(index, gate_net, [(x, y)])
 
-# xsense: gate ngate, drain sense with xhold's
-x, y = gate(xsense, "top")
-riser(x, y, y_small + reach + 0.3, track["ngate_a"])
-x_s, y_s = pins(xsense)["right"]
-x_h, _ = pins(xhold)["left"]
-via(x_s, y_s, "met1", "met2")
-via(x_h, y_s, "met1", "met2")
-wire(top, "met2", [(x_s, y_s), (x_h, y_s)])
-x_sense = (x_s + x_h) / 2
-via(x_sense, y_s, "met2", "met3")
-wire(top, "met3", [(x_sense, y_s), (x_sense, track["sense"])])
-via(x_sense, track["sense"], "met2", "met3")
+# RING TIES
+# Each row's ring, and each ring standing alone, joins its rail column on met3 at the row's centre.
+ring_ties = {}
+for index, (ring_net, row, _) in enumerate(ROWS):
+    y = row_centre[index]
+    starts = []
+    previous = None
+    for entry in row:
+        if entry is None:
+            previous = None
+            continue
+        reference = next(e[2] for e in placed if e[1] == entry[0])
+        if previous is None:
+            starts.append(pins(reference)["ring"][0] + RING)
+        previous = reference
+    for x in starts:
+        via(x, y, "li", "met3")
+    x_rail = x_vss if ring_net == "VSS" else x_vin
+    ring_ties[index] = (x_rail, y, max(starts))
+    wire(top, "met3", [(x_rail, y), (max(starts), y)])
+    via(x_rail, y, "met3", "met4")
 
-# xhold: gate ENB
-x, y = gate(xhold, "top", 0.04)
-riser(x, y, y_small + reach, track["enb"])
-wire(top, "met2", [(x_clampp, track["enb"]), (x, track["enb"])])
+# CHANNELS (met3 tracks, horizontal)
+# Nets used in more than one channel, and the ports, get a met4 column at the right.
+channel_nets = {}
+for (index, net) in risers:
+    channel_nets.setdefault(index, []).append(net)
+spread = {}
+for index, nets in channel_nets.items():
+    for net in nets:
+        spread.setdefault(net, set()).add(index)
+x_right = max(pins(e[2])["ring"][2] for e in placed) + 1.5
+columns = {"VSS": x_vss, "VIN": x_vin, "degeneration": x_degeneration}
+order = sorted(net for net in spread if (len(spread[net]) > 1 or net in PORTS) and net not in columns)
+order.remove("running")
+order.append("running")  # rightmost, beside the latch capacitor
+for number, net in enumerate(order):
+    columns[net] = x_right + COLUMN * number
 
-# xinject: gate sense, drain pgate, source inject with xswitch's drain
-x, y = gate(xinject, "top")
-riser(x, y, y_small + reach, track["sense"])
-x, y = pins(xinject)["left"]
-via(x, y, "met1", "met3")
-wire(top, "met3", [(x, y), (x, track["pgate_small"])])
-via(x, track["pgate_small"], "met2", "met3")
-wire(top, "met2", [(column["pgate"], track["pgate_small"]), (x, track["pgate_small"])])
-x_i, y_i = pins(xinject)["right"]
-x_w, _ = pins(xswitch)["left"]
-via(x_i, y_i, "met1", "met2")
-via(x_w, y_i, "met1", "met2")
-wire(top, "met2", [(x_i, y_i), (x_w, y_i)])
+column_span = {}
+for index in sorted(channel_nets):
+    base = row_top[index] + 0.9
+    for number, net in enumerate(sorted(channel_nets[index])):
+        y = base + TRACK * number
+        xs = [path[-1][0] for path in risers[(index, net)]]
+        for path in risers[(index, net)]:
+            x = path[-1][0]
+            wire(top, "met2", path + [(x, y)])
+            via(x, y, "met2", "met3")
+        if net in columns:
+            x_column = columns[net]
+            wire(top, "met3", [(min(xs + [x_column]), y), (max(xs + [x_column]), y)])
+            via(x_column, y, "met3", "met4")
+            column_span.setdefault(net, []).append(y)
+        else:
+            wire(top, "met3", [(min(xs), y), (max(xs), y)])
 
-# xswitch: gate EN
-x, y = gate(xswitch, "top", 0.04)
-riser(x, y, y_small + reach, track["en"])
+# rail columns also reach the ring ties and the resistor
+for index, (x_rail, y, _) in ring_ties.items():
+    column_span.setdefault("VSS" if x_rail == x_vss else "VIN", []).append(y)
+column_span.setdefault("VSS", []).append(vss_rail)
+column_span.setdefault("degeneration", []).append(y_degeneration)
 
-# xclampp: drain pgate, gate EN, source and ring VIN
-p = pins(xclampp)
-via(p["left"][0], track["pgate_clampp"], "met1", "met2")
-wire(top, "met2", [(column["pgate"], track["pgate_clampp"]), (p["left"][0], track["pgate_clampp"])])
-x, y = gate(xclampp, "bottom", 0.04)
-riser(x, y, y_p - reach, track["en"])
-tie(xclampp, "right")
-via(x_clampp, p["ring"][3] - RING, "li", "met2")
-rect(top, "met2", x_clampp - 0.16, p["ring"][3] - RING, x_clampp + 0.16, track["vin_p"] + 0.07)
+# LATCH CAPACITOR
+# Top plate out on met4 to the running column, bottom plate up on met3 into the clamp row's VSS line,
+# which stays 1.34 um from the plate.
+x_capacitor = columns["running"] + 5.0
+latch_row = 2
+y_capacitor = row_centre[latch_row] - 5.0
+place(top, capacitor, x_capacitor, y_capacitor)
+x_plate = x_capacitor - 3.035
+wire(top, "met4", [(columns["running"], y_capacitor), (x_plate + 0.5, y_capacitor)], 0.5)
+column_span["running"].append(y_capacitor)
+wire(top, "met3", [(x_capacitor, y_capacitor + 2.45), (x_capacitor, row_centre[latch_row])], 0.5)
+wire(top, "met3", [(ring_ties[latch_row][2], row_centre[latch_row]), (x_capacitor, row_centre[latch_row])])
 
-# KICK CAPACITOR
-# Top plate out on met4 to the sense column, bottom plate up on met3 to EN, so no via2 sits under the MIM.
-x_plate = x_kick - 3.035
-wire(top, "met4", [(column["sense"], y_kick), (x_plate + 0.5, y_kick)], 0.5)
-via(column["sense"], y_kick, "met3", "met4")
-wire(top, "met3", [(column["sense"], y_kick), (column["sense"], track["sense"])])
-via(column["sense"], track["sense"], "met2", "met3")
-wire(top, "met2", [(x_sense, track["sense"]), (column["sense"], track["sense"])])
-wire(top, "met3", [(x_kick, y_kick + 2.45), (x_kick, track["en"])], 0.5)
-via(x_kick, track["en"], "met2", "met3")
-wire(top, "met2", [(x_clampp, track["en"]), (x_kick, track["en"])])
+for net, ys in column_span.items():
+    x = columns[net]
+    wire(top, "met4", [(x, min(ys)), (x, max(ys))])
 
 # PORTS
-label(top, "VSS", "met2", MARGIN + 0.2, track["vss_rail"])
-label(top, "VIN", "met2", x_mirror[0], track["vin_p"])
-label(top, "EN", "met2", x_kick, track["en"])
-label(top, "ENB", "met2", x_clampp, track["enb"])
-label(top, "IBIAS", "met3", column["ibias"], MARGIN + 0.5)
+for net in PORTS:
+    label(top, net, "met4", columns[net], max(column_span[net]))
 
 write(library, "beta_ref")

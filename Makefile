@@ -26,6 +26,8 @@ REVIEW_CASES := \
   wakeup:ff_low_supply wakeup:ss_res_low wakeup:ff_res_high \
   loop_gain:ff_low_supply loop_gain:ss_res_low loop_gain:ff_res_high \
   startup:ff_low_supply startup:ss_res_low startup:ff_res_high ipd:ff_low_supply \
+  startup:tt_cold startup:tt_hot startup:ss startup:ss_hot startup:ff_cold startup:ff \
+  startup_long_ramp:tt startup_long_ramp:ss startup_long_ramp:ff startup_sag:tt startup_sag:ss startup_sag:ff \
   trim:ss_res_low trim:ff_res_high
 
 review: gds

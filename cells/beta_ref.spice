@@ -57,8 +57,9 @@ xdisablep disable EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0
 xsetp inject EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsetn running disable VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* weak holders, so that the copies win the fight at the flip
-xholdp inject running VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* weak holders, so that the copies win the fight at the flip. xholdp is lvt so that, after a sag to 0 V
+* leaves running near 0.3 V, it sets the latch by VIN 1.1 V at ss, -20 C (a standard PMOS waited for 1.7 V).
+xholdp inject running VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xholdn running inject VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * W/L of xn1 and of xp4, so each copies the core current

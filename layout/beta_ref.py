@@ -53,7 +53,7 @@ CASCODE_P = "pfet_lvt_w8_l0p5"
 SWITCH_N = "nfet_w0p42_l0p5"
 SWITCH_P = "pfet_w0p42_l0p5"
 HOLD_N = "nfet_w0p42_l4"
-HOLD_P = "pfet_w0p42_l4"
+HOLD_P = "pfet_lvt_w0p42_l4"
 INJECT = "nfet_w0p42_l1"
 CLEAR = "nfet_w1_l1"
 

@@ -10,11 +10,11 @@ vloadset loadset 0 dc 10u
 * The start-up draws from VIN through the injector (by way of the core's diode) and through the latch's
 * PMOS side, so their drain currents add up to its share of the input current.
 save @m.xdut.xcore.xreference.xinject.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xcore.xreference.xholdp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xreference.xsetp.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xcore.xreference.xholdp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xreference.xsetp.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xcore.xreference.xdisablep.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xreference.xclearp.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 20n 60u
 let branch = abs(@m.xdut.xcore.xreference.xinject.msky130_fd_pr__nfet_01v8[id])
-+ + abs(@m.xdut.xcore.xreference.xholdp.msky130_fd_pr__pfet_01v8[id])
++ + abs(@m.xdut.xcore.xreference.xholdp.msky130_fd_pr__pfet_01v8_lvt[id])
 + + abs(@m.xdut.xcore.xreference.xsetp.msky130_fd_pr__pfet_01v8[id])
 + + abs(@m.xdut.xcore.xreference.xdisablep.msky130_fd_pr__pfet_01v8[id])
 + + abs(@m.xdut.xcore.xreference.xclearp.msky130_fd_pr__pfet_01v8_lvt[id])

@@ -1,4 +1,4 @@
-* startup_sag: the reference and its amplifier load through input sags to 1.2 V and to 0.5 V with EN high, returning at 60 mV/us
+* startup_sag: the reference and its amplifier load through input sags to 1.2 V, 0.5 V and 0 V with EN high, returning at 60 mV/us
 .param ripple=0 acsupply=0 code=8
 .param bottom=1.2
 .include ../benches/fixture.spice
@@ -19,8 +19,8 @@ xamplifier VINSAG 0 VREF VREF GATE IBIASAMP ENO ENB error_amp
 
 .control
 save v(VINSAG) i(vprobe)
-compose floors values 1.2 0.5
-foreach index 0 1
+compose floors values 1.2 0.5 0
+foreach index 0 1 2
   let floor_v = floors[$index]
   let t_return = 70u + 2*(1.8 - floor_v)/60k
   let tstop = t_return + 30u

@@ -1,7 +1,8 @@
 .subckt beta_ref VIN VSS EN ENB IBIAS
 
 * CORE
-* The current sits near U_T ln(4) / R. The pair is not deep in weak inversion, so R is 115 kOhm for 0.5 uA at tt.
+* The current sits near U_T ln(4) / R. The pair is not deep in weak inversion, so R is 107 kOhm for 0.49 uA at tt,
+* which keeps the worst of 8 mismatch samples at ss above the 0.32 uA floor of the bias window.
 * gm/ID 20 at 0.48 uA, L 4 for ro
 xn1 ndiode ngate VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -11,11 +12,11 @@ xn2b ncore ngate degeneration VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.1
 xn2c ncore ngate degeneration VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn2d ncore ngate degeneration VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* 115 kOhm in four segments
-xr1 degeneration segment1 VSS sky130_fd_pr__res_high_po w=0.69 l=60
-xr2 segment1 segment2 VSS sky130_fd_pr__res_high_po w=0.69 l=60
-xr3 segment2 segment3 VSS sky130_fd_pr__res_high_po w=0.69 l=60
-xr4 segment3 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=60
+* 107 kOhm in four segments
+xr1 degeneration segment1 VSS sky130_fd_pr__res_high_po w=0.69 l=56
+xr2 segment1 segment2 VSS sky130_fd_pr__res_high_po w=0.69 l=56
+xr3 segment2 segment3 VSS sky130_fd_pr__res_high_po w=0.69 l=56
+xr4 segment3 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=56
 
 * gm/ID 8.6 at 0.48 uA for matching, lvt for 0.77 V Vsg at ss -20 C, two units a side to interdigitate
 xp3a pdiode pgate VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -105,7 +105,7 @@ ROWS = [
 PORTS = ["VIN", "VSS", "EN", "ENB", "IBIAS"]
 SHORT = (SWITCH_N, SWITCH_P, CASCODE_P)  # L 0.5, whose strips sit too close to the gate's riser
 
-resistor = device(library, "res_high_po_w0p69_l60_x6")
+resistor = device(library, "res_high_po_w0p69_l56_x6")
 capacitor = device(library, "mim_w5_l5")
 res_short, res_long = size(resistor)  # laid on its side
 

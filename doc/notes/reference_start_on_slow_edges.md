@@ -18,11 +18,13 @@ On the extracted beta_ref, loaded by the drawn error_amp with power_down as the 
 
 | Case | tt | ss | ff |
 |---|---|---|---|
-| EN edge 10 ns (us) | 0.77 | 0.86 | 0.72 |
-| EN edge 100 us (us) | 0.50 | 0.66 | 0.53 |
-| EN edge 1 ms with 30 mV ripple (us) | 0.69 | 0.74 | 0.59 |
-| VIN ramp 100 us, EN tied to VIN (us) | 0, settled at 0.84 V | 0, settled at 0.92 V | 0, settled at 0.84 V |
-| VIN ramp 1 ms, EN tied to VIN (us) | 0, settled at 0.85 V | 0, settled at 0.93 V | 0, settled at 0.85 V |
-| final bias (uA) | 0.450 | 0.349 | 0.604 |
+| EN edge 10 ns (us) | 0.75 | 0.82 | 0.70 |
+| EN edge 100 us (us) | 0.51 | 0.70 | 0.55 |
+| EN edge 1 ms with 30 mV ripple (us) | 0.66 | 0.74 | 0.50 |
+| VIN ramp 100 us, EN tied to VIN (us) | 0, settled at 0.85 V | 0, settled at 0.93 V | 0, settled at 0.86 V |
+| VIN ramp 1 ms, EN tied to VIN (us) | 0, settled at 0.86 V | 0, settled at 0.94 V | 0, settled at 0.86 V |
+| final bias (uA) | 0.485 | 0.376 | 0.652 |
+
+With 8 fixed-seed mismatch samples at ss and at ff every case started, the slowest in 0.90 us (ss), and the final bias ran from 0.328 to 0.413 uA at ss and from 0.595 to 0.687 uA at ff.
 
 The cascoded core keeps its mirrors' VDS equal down to about 0.9 V in, so on a ramp the bias is already within 10% when VIN reaches 1.5 V. Once the core runs, the start-up draws 0.004 nA at tt, 0.003 nA at ss and 0.25 nA at ff on the schematic (startup_branch review case), and the power-down current at ff, 85 C and 1.9 V is 15.7 nA with the extracted core.

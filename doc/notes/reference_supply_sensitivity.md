@@ -14,4 +14,4 @@ Each mirror gets a cascode that shares its gate and has a lower threshold and a 
 - xnc2 became four units, which gives xn2 the VDS of xn1, and the PMOS cascodes went to W 8 L 0.5: 4.4%/V at ss and 3.6%/V at ff.
 - The mirror went to L 8, which raises its VSG and gives it 0.27 V at ss, -20 C and 1.5 V: 2.1%/V at ss and at ff.
 
-On the extracted cell (bias bench of the beta_ref configuration) the current is 0.450, 0.349 and 0.604 uA at tt, ss and ff and moves by 2.01, 2.08 and 2.13%/V. The cascodes also keep the core running down to about 0.9 V in, so a sag to 1.2 V lowers the bias by only 3.0 to 4.1% (extracted, startup_sag review case).
+With the degeneration then shortened to 107 kOhm, so that mismatch samples at ss stay inside the bias window, the extracted cell (bias bench of the beta_ref configuration) gives 0.485, 0.376 and 0.652 uA at tt, ss and ff, moving by 2.07, 2.14 and 2.20%/V. The cascodes also keep the core running down to about 0.9 V in, so a sag to 1.2 V lowers the bias by only 2.9 to 3.9% (extracted, startup_sag review case).

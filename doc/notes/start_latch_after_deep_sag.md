@@ -8,4 +8,4 @@ At 0 V the core stops completely, so the latch must set again on the return. run
 
 ## Fix
 
-xholdp is a pfet_01v8_lvt of the same size. On the schematic at ss the bias then settled at 1.07 V (sag to 0.2 V) and 1.02 V (sag to 0 V). The extracted cell settles at 0.84, 1.19 and 0.83 V after a sag to 0 V at tt, ss and ff, and the start-up still draws 0.25 nA at ff once the core runs, so the stronger holder costs nothing there. The startup_sag review case keeps the sags to 1.2, 0.5 and 0 V.
+xholdp is a pfet_01v8_lvt of the same size. On the schematic at ss the bias then settled at 1.07 V (sag to 0.2 V) and 1.02 V (sag to 0 V). The extracted cell settles at 0.85, 1.19 and 0.85 V after a sag to 0 V at tt, ss and ff, and the start-up still draws 0.25 nA at ff once the core runs, so the stronger holder costs nothing there. The startup_sag review case keeps the sags to 1.2, 0.5 and 0 V.

@@ -8,4 +8,4 @@ On a slow EN edge ENO rises in about 0.2 us, but ENB, the first inverter's outpu
 
 ## Fix
 
-beta_ref makes its own complement of EN (xdisablen, xdisablep), which falls as fast as ENO rises. xsetn takes it alone, and the ngate clamp is a stack of xclampn on ENB and xclampnlocal on the local complement, which also leaks less when EN is high. The same edge then started in 0.42 us at tt on the schematic, and in 0.59 to 0.74 us at the three corners on the extracted cell.
+beta_ref makes its own complement of EN (xdisablen, xdisablep), which falls as fast as ENO rises. xsetn takes it alone, and the ngate clamp is a stack of xclampn on ENB and xclampnlocal on the local complement, which also leaks less when EN is high. The same edge then started in 0.42 us at tt on the schematic, and in 0.50 to 0.74 us at the three corners on the extracted cell.

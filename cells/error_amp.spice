@@ -7,13 +7,25 @@ xbias IBIAS IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd
 xtop P IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * feeds of the VBN stack and the NMOS reference, 0.5 uA each
 xfeedn VBN IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfeedr NREF IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfeedr NREFC IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The cascode keeps VIN off xbottom's current, which would otherwise pull 13 nA/V out of X at ss.
+xfeedrcas NREF VCP NREFC VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * NMOS reference, gm/ID 17 at 0.5 uA
 xnref NREF NREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * bottom current of the floating pair, 0.5 uA
 xbottom X NREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * sink of the VBP stack, 0.5 uA
 xsinkp VBP NREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* CASCODE BIAS
+* VCP sits one regular-threshold Vsg under VIN, so the lvt cascodes leave 0.35 V across xpush and xfeedr at ss
+* and 0.5 V at ff, where the lvt threshold falls much further than the regular one.
+xcaspfeed VCP NREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcaspdiode VCP VCP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; gm/ID 18 at 0.36 uA
+* VCN is two lvt Vgs, so xturn's drain sits one lvt Vgs up, 0.53 V at ss, and PMIR keeps 0.2 V over it at 1.485 V.
+xcasnfeed VCN IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcasntop VCN VCN VCNB VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; density of xturncas
+xcasnbottom VCNB VCNB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * FIRST STAGE TAIL
 * 2 uA, four units of the bias device
@@ -24,14 +36,16 @@ xtail4 TAIL IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd
 
 * INPUT PAIR
 * gm/ID 17 at 1 uA a side. The 16 um2 a side still gives 2.7 mV of threshold sigma, since lvt PMOS match poorly.
-xref1 DREF INP TAIL VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xref2 DREF INP TAIL VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xref3 DREF INP TAIL VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xref4 DREF INP TAIL VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfb1 DFB INN TAIL VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfb2 DFB INN TAIL VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfb3 DFB INN TAIL VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfb4 DFB INN TAIL VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The pair sits in its own well tied to TAIL. With the well at VIN its gate capacitance carried the ripple into FB,
+* which set the rejection above 100 kHz (29 dB at 1 MHz at ss).
+xref1 DREF INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xref2 DREF INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xref3 DREF INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xref4 DREF INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfb1 DFB INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfb2 DFB INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfb3 DFB INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfb4 DFB INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * FIRST STAGE MIRRORS
 * gm/ID 17 at 1 uA, L 4 so the output node holds several megaohms
@@ -40,10 +54,14 @@ xdfb DFB DFB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=
 * reference side pulls X down
 xpull X DREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * feedback side turns up through the PMOS mirror
-xturn PMIR DFB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xturn PMIRC DFB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* PMIR follows VIN, so xturn and xpush are cascoded. Bare, their drain conductances put 61 nA/V into X at ss,
+* 4.7 mV/V at the input.
+xturncas PMIR VCN PMIRC VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; gm/ID 25
 * lvt keeps the PMOS diode low enough for 1.485 V at ss
 xpmir PMIR PMIR VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpush X PMIR VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpush XC PMIR VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpushcas X VCP XC VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; gm/ID 17
 
 * LAG NETWORK
 * 375 kOhm and 10.9 pF set the mid-band gain and a lag zero near 39 kHz

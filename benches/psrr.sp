@@ -1,4 +1,4 @@
-* psrr: rejection of input ripple at 10 kHz and 1 mA, at {vdd}
+* psrr: rejection of input ripple from 100 Hz to 10 MHz at 1 mA, at {vdd}
 .param ripple=0 acsupply=1 code=8
 .include fixture.spice
 .include cells/stringtrim_ldo.spice
@@ -15,10 +15,16 @@ print vout_op
 if abs(vout_op - 1.2) > 0.06
   echo "Error: the operating point does not regulate"
 else
-  ac dec 20 1k 100k
+  ac dec 20 100 10meg
   meas ac ripple_gain find vm(VOUT) at=10k
+  meas ac gain_100hz find vm(VOUT) at=100
+  meas ac gain_100khz find vm(VOUT) at=100k
+  meas ac gain_1mhz find vm(VOUT) at=1meg
   let psrr_db = -20*log10(ripple_gain)
-  print psrr_db
+  let psrr_100hz_db = -20*log10(gain_100hz)
+  let psrr_100khz_db = -20*log10(gain_100khz)
+  let psrr_1mhz_db = -20*log10(gain_1mhz)
+  print psrr_db psrr_100hz_db psrr_100khz_db psrr_1mhz_db
 end
 .endc
 .end

@@ -18,14 +18,15 @@ xbottom X NREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 p
 xsinkp VBP NREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * CASCODE BIAS
-* VCP sits one regular-threshold Vsg under VIN, so the lvt cascodes leave 0.35 V across xpush and xfeedr at ss
-* and 0.5 V at ff, where the lvt threshold falls much further than the regular one.
-xcaspfeed VCP NREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcaspdiode VCP VCP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; gm/ID 18 at 0.36 uA
-* VCN is two lvt Vgs, so xturn's drain sits one lvt Vgs up, 0.53 V at ss, and PMIR keeps 0.2 V over it at 1.485 V.
+* VCN is two lvt Vgs, so xturn's drain sits one lvt Vgs up, 0.53 V at ss, and xturncas keeps 0.18 V at 1.485 V.
 xcasnfeed VCN IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcasntop VCN VCN VCNB VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; density of xturncas
 xcasnbottom VCNB VCNB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* VCP sits one regular-threshold Vsg under VIN, so the lvt cascodes leave 0.35 V across xpush and xfeedr at ss
+* and 0.5 V at ff, where the lvt threshold falls much further than the regular one. Its feed mirrors VCNB, not NREF,
+* because NREF itself comes through the VCP cascode and the two could hold each other off.
+xcaspfeed VCP VCNB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcaspdiode VCP VCP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; gm/ID 18 at 0.36 uA
 
 * FIRST STAGE TAIL
 * 2 uA, four units of the bias device
@@ -59,7 +60,9 @@ xturn PMIRC DFB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 
 * 4.7 mV/V at the input.
 xturncas PMIR VCN PMIRC VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; gm/ID 25
 * lvt keeps the PMOS diode low enough for 1.485 V at ss
-xpmir PMIR PMIR VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpmir PMIRD PMIR VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The diode side carries the same cascode, so xpmir and xpush see the same Vsd and the mirror adds no offset.
+xpmircas PMIR VCP PMIRD VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpush XC PMIR VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpushcas X VCP XC VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; gm/ID 17
 

@@ -37,8 +37,8 @@ xtail4 TAIL IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd
 
 * INPUT PAIR
 * gm/ID 17 at 1 uA a side. The 16 um2 a side still gives 2.7 mV of threshold sigma, since lvt PMOS match poorly.
-* The pair sits in its own well tied to TAIL. With the well at VIN its gate capacitance carried the ripple into FB,
-* which set the rejection above 100 kHz (29 dB at 1 MHz at ss).
+* The pair sits in its own well tied to TAIL. With the well at VIN its gate capacitance carried the input ripple
+* into FB, and that path set the rejection above 100 kHz.
 xref1 DREF INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xref2 DREF INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xref3 DREF INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

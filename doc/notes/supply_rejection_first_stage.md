@@ -26,7 +26,7 @@ We split the input ripple by superposition in an analysis copy of the psrr deck.
 - The input pair sits in its own well tied to TAIL. The layout needs a separate n-well for the pair and its dummies.
 - The two bias branches add 0.87 uA of quiescent current.
 
-At ss, -20 C, 1.485 V in with VREF 0.6 V, every first-stage device keeps at least 130 mV beyond Vdsat (xturncas 0.18 V against 0.05 V, the tail 0.30 V against 0.14 V). At wake with FB at 0 V, X still reaches 1.26 V and the sink row holds at 137.3 uA at ss.
+At ss, -20 C, 1.485 V in with VREF 0.6 V, every first-stage device keeps at least 130 mV beyond Vdsat (xturncas 0.18 V against 0.05 V, the tail 0.30 V against 0.14 V). At wake with FB at 0 V, X still reaches 1.28 V and the sink row holds at 137.3 uA at ss.
 
 ## Results
 

@@ -11,27 +11,33 @@ PORTS = ["VIN", "VSS", "INP", "INN", "GATE", "IBIAS", "EN", "ENB"]
 
 # ROWS, bottom to top
 # Each row is one well type and its groups left to right. Group k of every row starts at one x, so the pair rows
-# line up as ABBA (A on INP) over BAAB with a dummy at each end.
+# line up as ABBA (A on INP) over BAAB with a dummy at each end. Each mirror sits beside its cascode.
 ROWS = [
     ("nfet", [["xfloor", "xpreup", "xpresw", "xpredsw", "xpredn", "xholdn", "xoffx", "xfn", "xbottom", "xsink",
                "xlimit", "xoffvbn", "xrepn", "xrepfn"]]),
-    ("nfet", [["xdetref", "xdetfb", "xoffwake", "xpull", "xdref", "xdfb", "xturn", "xnref", "xsinkp", "xoffnref"]]),
-    ("pfet", [["xpmir", "xpush", "xoffmir", "xholdp"],
-              ["dummy", "xfb1", "xref1", "xref2", "xfb2", "dummy"],
+    ("nfet", [["xdetref", "xdetfb", "xoffwake", "xpull", "xdref", "xdfb", "xturn", "xturncas", "xnref", "xsinkp",
+               "xoffnref", "xcasntop", "xcasnbottom", "xcaspfeed"]]),
+    ("pfet", [["dummy", "xfb1", "xref1", "xref2", "xfb2", "dummy"],
+              ["xpmircas", "xpmir", "xpush", "xpushcas", "xoffmir", "xholdp"],
               ["xfp", "xoffp", "xoffvbp", "xtop", "xsource"]]),
-    ("pfet", [["xdetup", "xoffbias"],
-              ["dummy", "xref3", "xfb3", "xfb4", "xref4", "dummy"],
+    ("pfet", [["dummy", "xref3", "xfb3", "xfb4", "xref4", "dummy"],
+              ["xdetup", "xoffbias", "xcaspdiode"],
               ["xrepp", "xrepfp"]]),
-    ("pfet", [["xtail1", "xtail2", "xbias", "xtail3", "xtail4", "xfeedn", "xfeedr"]]),
+    ("pfet", [["xtail1", "xtail2", "xbias", "xtail3", "xtail4", "xfeedn", "xfeedr", "xfeedrcas", "xcasnfeed"]]),
 ]
 DUMMY = "xref1"
 RESISTOR = "xrlag1"
 CAPACITOR = "xclag1"
 SUPPLY = {"nfet": "VSS", "pfet": "VIN"}
 
+# A group whose body is not its row's supply gets a well of its own, tied through its guard rings to that net. It
+# must be a PMOS row's first group, so the supply rail never runs under it.
+OWN_WELL = {"TAIL"}
+
 # COLUMNS (met4, left to right over the rows), which also order the tracks in a channel
-COLUMNS = ["GATE", "LAG", "LAG5", "PRES", "PRED", "WAKE", "EN", "ENB", "X", "P", "SD", "VR", "VBN", "NREF", "VBP",
-           "VQ", "DETS", "DREF", "DFB", "PMIR", "INP", "INN", "TAIL", "IBIAS"]
+COLUMNS = ["GATE", "LAG", "LAG5", "PRES", "PRED", "WAKE", "EN", "ENB", "X", "XC", "P", "SD", "VR", "VBN", "NREF",
+           "NREFC", "VBP", "VQ", "VCP", "VCN", "VCNB", "DETS", "DREF", "DFB", "PMIRC", "PMIRD", "PMIR", "INP", "INN",
+           "TAIL", "IBIAS"]
 
 # GATE sees the full gain of the class-AB stage, so each fF from X or P to it costs about 1.7 degrees of margin at
 # 10 uA. Its column stands beside LAG, which the lag capacitor holds still, and its track runs last in a channel with
@@ -43,6 +49,8 @@ TRACK = 0.8
 WIDE = 0.5
 COLUMN = 0.8
 GAP = {"nfet": 0.4, "pfet": 0.3}
+SPLIT = 1.6
+LEAD = 0.8
 RAIL = 0.4
 STRAP = 1.0
 
@@ -105,7 +113,8 @@ devices = read_devices()
 cell_of = {name: cell for cell, names in devices.items() for name in names if name.startswith("x")}
 cell_of["dummy"] = cell_of[DUMMY]
 nets = read_netlist()
-nets["dummy"] = ["VIN"] * 4
+# The dummies share the pair's well, where a P+ terminal at VIN would forward-bias it, so all four go to the body.
+nets["dummy"] = [nets[DUMMY][3]] * 4
 
 
 def width(name):
@@ -123,20 +132,35 @@ lag_x = cx1 - cx0 + 0.7
 res_x = lag_x + 1.0 - rx0
 x_rows = res_x + rx1 + 1.5
 
+def body(kind, k, group):
+    """The net of a group's well and guard rings."""
+    found = {nets[name][3] for name in group}
+    assert len(found) == 1, f"group {group} has bodies {sorted(found)}"
+    net = found.pop()
+    assert net == SUPPLY[kind] or (net in OWN_WELL and kind == "pfet" and k == 0), \
+        f"group {group}: body {net} in a {kind} row"
+    return net
+
+
 # GRID COLUMNS
-# Group k starts where the widest group k - 1 of the rows that have a group k ends.
+# Group k starts where the widest group k - 1 of the rows that have a group k ends, a well spacing on from a group
+# in a well of its own.
 starts = [x_rows]
 for k in range(max(len(groups) for _, groups in ROWS) - 1):
-    starts.append(1.0 + max(starts[k] + sum(width(name) + GAP[kind] for name in groups[k])
-                            for kind, groups in ROWS if k + 1 < len(groups)))
+    starts.append(max(starts[k] + sum(width(name) + GAP[kind] for name in groups[k])
+                      + (SPLIT if body(kind, k, groups[k]) != SUPPLY[kind] else 1.0)
+                      for kind, groups in ROWS if k + 1 < len(groups)))
 
 # PINS
-# A pin is (net, x, height over the rail, direction). Sources and drains go down to the channel under their row,
-# gates up to the channel over it; one on the row's own supply goes down to the rail instead.
+# A pin is (net, x, height over the rail, direction, rail net). Sources and drains go down to the channel under their
+# row, gates up to the channel over it; one on its group's body goes down to the rail instead. A group in a well of
+# its own has a rail piece of its own, which a pin LEAD left of the group takes down to the channel.
 rows = []
+wells = []
 for kind, groups in ROWS:
     placed, pins = [], []
     for k, group in enumerate(groups):
+        well = body(kind, k, group)
         x = starts[k]
         for name in group:
             cell = device(library, cell_of[name])
@@ -145,16 +169,25 @@ for kind, groups in ROWS:
             base = ring_y(cell)
             metal = boxes(cell, "met1")
             strips = [box for box in metal if box[1] < 0 < box[3]]
-            drain, gate, source, body = nets[name]
-            assert body == SUPPLY[kind], f"{name}: body {body} in a {kind} row"
+            drain, gate, source, _ = nets[name]
             for j, (x0, y0, x1, y1) in enumerate(strips):
-                pins.append((drain if j % 2 else source, x + (x0 + x1) / 2, y0 + 0.16 - base, "down"))
-            # The gate via sits 0.14 um clear of the strips' ends, which short gates come near.
+                pins.append((drain if j % 2 else source, x + (x0 + x1) / 2, y0 + 0.16 - base, "down", well))
+            # The gate via sits 0.14 um clear of the strips' ends, which short gates come near. A gate on the body
+            # takes its bottom pad straight down to the rail.
             strip_top = max(box[3] for box in strips)
-            for x0, y0, x1, y1 in (box for box in metal if box[1] > strip_top):
-                pins.append((gate, x + (x0 + x1) / 2, snap(max((y0 + y1) / 2, strip_top + 0.3) - base), "up"))
+            strip_bottom = min(box[1] for box in strips)
+            if gate == well:
+                for x0, y0, x1, y1 in (box for box in metal if box[3] < strip_bottom):
+                    pins.append((gate, x + (x0 + x1) / 2, snap((y0 + y1) / 2 - base), "down", well))
+            else:
+                for x0, y0, x1, y1 in (box for box in metal if box[1] > strip_top):
+                    pins.append((gate, x + (x0 + x1) / 2, snap(max((y0 + y1) / 2, strip_top + 0.3) - base), "up",
+                                 well))
             placed.append((name, cell, x, base))
             x += bx1 + GAP[kind]
+        if well != SUPPLY[kind]:
+            pins.append((well, starts[k] - LEAD, 0.0, "down", None))
+            wells.append((len(rows), well, starts[k], x - GAP[kind]))
     rows.append((kind, placed, pins))
 
 # The resistor's units turn at alternate ends, so both ends of the chain, X and LAG4, come out at the bottom.
@@ -172,14 +205,14 @@ for end in ("bottom", "top"):
     for k, net in enumerate(ends[end]):
         x0, y0, x1, y1 = pads[end][k]
         if (net == "VSS" and end == "bottom") or (net != "VSS" and ends[end].count(net) == 1):
-            rows[0][2].append((net, res_x + (x0 + x1) / 2, y0 + 0.16 - res_base, "down"))
+            rows[0][2].append((net, res_x + (x0 + x1) / 2, y0 + 0.16 - res_base, "down", "VSS"))
 
 # CHANNELS
 # Channel k lies under row k: the gates of row k - 1 on its lower tracks, the sources and drains of row k on its
 # upper tracks.
 channels = []
 for k in range(len(rows) + 1):
-    upper = set() if k == len(rows) else {p[0] for p in rows[k][2] if p[3] == "down" and p[0] != SUPPLY[rows[k][0]]}
+    upper = set() if k == len(rows) else {p[0] for p in rows[k][2] if p[3] == "down" and p[0] != p[4]}
     lower = set() if k == 0 else {p[0] for p in rows[k - 1][2] if p[3] == "up"}
     if k == 0:
         upper.add("LAG")
@@ -262,12 +295,17 @@ for k, (kind, placed, pins) in enumerate(rows):
                 half = 0.0425 / (y1 - y0) + 0.005
                 rect(top, "met1", x + (x0 + x1) / 2 - half, rail - base + y0, x + (x0 + x1) / 2 + half,
                      rail - base + y1)
+    own = [(x0, x1) for row, _, x0, x1 in wells if row == k]
+    for x0, x1 in own:
+        wire(top, "met1", [(x0 - LEAD, rail), (x1, rail)], RAIL)
+    first = max([first] + [x1 + SPLIT for _, x1 in own])
     if kind == "pfet":
-        # One well over the row, so the devices' wells never stand closer than the well spacing.
+        # One well over the rest of the row, so the devices' wells never stand closer than the well spacing.
         bottom = min(rail - base + cell.bounding_box()[0][1] for _, cell, _, base in placed)
         upper = max(rail - base + cell.bounding_box()[1][1] for _, cell, _, base in placed)
         last = max(x + cell.bounding_box()[1][0] for _, cell, x, _ in placed)
-        top.add(gdstk.rectangle((first, bottom), (last, upper), 64, 20))
+        for x0, x1 in own + [(first, last)]:
+            top.add(gdstk.rectangle((x0, bottom), (x1, upper), 64, 20))
     if k == 0:
         first = res_x + rx0
         ring = min(boxes(resistor, "li"), key=lambda box: box[1])
@@ -280,10 +318,10 @@ for k, (kind, placed, pins) in enumerate(rows):
 spans = {}
 for k, (kind, placed, pins) in enumerate(rows):
     rail = rails[k]
-    for net, x, dy, direction in pins:
+    for net, x, dy, direction, rail_net in pins:
         y0 = rail + dy
         via(top, x, y0, "met1", "met2")
-        if direction == "down" and net == SUPPLY[kind]:
+        if direction == "down" and net == rail_net:
             wire(top, "met2", [(x, y0), (x, rail)])
             via(top, x, rail, "met1", "met2")
             continue

@@ -36,8 +36,8 @@ OWN_WELL = {"TAIL"}
 
 # COLUMNS (met4, left to right over the rows), which also order the tracks in a channel
 COLUMNS = ["GATE", "LAG", "LAG5", "PRES", "PRED", "WAKE", "EN", "ENB", "X", "XC", "P", "SD", "VR", "VBN", "NREF",
-           "NREFC", "VBP", "VQ", "VCP", "VCN", "VCNB", "DETS", "DREF", "DFB", "PMIRC", "PMIRD", "PMIR", "INP", "INN",
-           "TAIL", "IBIAS"]
+           "NREFC", "VBP", "VQ", "VCP", "VCN", "VCNB", "DETS", "DREF", "DFB", "PMIRC", "PMIRD", "PMIR", "IBIAS", "INP",
+           "INN", "TAIL"]
 
 # GATE sees the full gain of the class-AB stage, so each fF from X or P to it costs about 1.7 degrees of margin at
 # 10 uA. Its column stands beside LAG, which the lag capacitor holds still, and its track runs last in a channel with

@@ -35,6 +35,7 @@ SUPPLY = {"nfet": "VSS", "pfet": "VIN"}
 OWN_WELL = {"TAIL"}
 
 # COLUMNS (met4, left to right over the rows), which also order the tracks in a channel
+# IBIAS carries the input ripple, so INP stands between it and INN, whose source impedance is about 290 kOhm.
 COLUMNS = ["GATE", "LAG", "LAG5", "PRES", "PRED", "WAKE", "EN", "ENB", "X", "XC", "P", "SD", "VR", "VBN", "NREF",
            "NREFC", "VBP", "VQ", "VCP", "VCN", "VCNB", "DETS", "DREF", "DFB", "PMIRC", "PMIRD", "PMIR", "IBIAS", "INP",
            "INN", "TAIL"]
@@ -49,7 +50,7 @@ TRACK = 0.8
 WIDE = 0.5
 COLUMN = 0.8
 GAP = {"nfet": 0.4, "pfet": 0.3}
-SPLIT = 1.6
+SPLIT = 1.6  # beside an own well, over the 1.27 um n-well spacing
 LEAD = 0.8
 RAIL = 0.4
 STRAP = 1.0
@@ -132,6 +133,7 @@ lag_x = cx1 - cx0 + 0.7
 res_x = lag_x + 1.0 - rx0
 x_rows = res_x + rx1 + 1.5
 
+
 def body(kind, k, group):
     """The net of a group's well and guard rings."""
     found = {nets[name][3] for name in group}
@@ -154,7 +156,7 @@ for k in range(max(len(groups) for _, groups in ROWS) - 1):
 # PINS
 # A pin is (net, x, height over the rail, direction, rail net). Sources and drains go down to the channel under their
 # row, gates up to the channel over it; one on its group's body goes down to the rail instead. A group in a well of
-# its own has a rail piece of its own, which a pin LEAD left of the group takes down to the channel.
+# its own has a rail piece of its own, which one pin just left of the group takes down to the channel.
 rows = []
 wells = []
 for kind, groups in ROWS:

@@ -18,8 +18,7 @@ WAKES = 6
 # RIPPLE SWEEP AND DUTY CYCLE, ON THE MODEL ONLY
 RIPPLE_VIN = 1.5
 RIPPLE_LOAD = 1e-3
-RIPPLE_CHECK = "tt"
-RIPPLE_POINTS = (100, 1e4, 3e4, 1e5, 1e6)
+RIPPLE_POINTS = (100, 1e4, 3e4, 1e5, 1e6, 1e7)
 DUTY_PERIOD = 250e-6
 DUTY_AWAKE = 100e-6
 DUTY_CYCLES = 4
@@ -85,11 +84,11 @@ def model_deck(bench, values, temp, vdd, osdi, parameters=""):
 
 
 def ripple_deck(header_lines, cells, output, osdi=None):
-    """The psrr bench's circuit at RIPPLE_VIN, swept from 100 Hz to 1 MHz."""
+    """The psrr bench's circuit at RIPPLE_VIN, swept from 100 Hz to 10 MHz."""
     body = model.bench_deck("psrr", header_lines + [f".param vdd={RIPPLE_VIN}"], cells)
     body = body.split(".control", 1)[0].replace("vloadset loadset 0 dc 1m", f"vloadset loadset 0 dc {RIPPLE_LOAD}")
     load = [f"pre_osdi {osdi}"] if osdi else []
-    return body + "\n".join([".control", *load, "ac dec 20 100 1meg", "let rejection_db = -20*log10(vm(VOUT))",
+    return body + "\n".join([".control", *load, "ac dec 20 100 10meg", "let rejection_db = -20*log10(vm(VOUT))",
                              f"wrdata {output} rejection_db", ".endc", ".end", ""])
 
 
@@ -183,12 +182,11 @@ def record_corner(run, corner):
     run_model(folder, "ripple", ripple_deck([f".temp {temp:g}", ".option method=gear"], model.model_cells(values),
                                             "ripple.txt", osdi))
     figures["ripple"] = model.table(folder / "ripple.txt", 2)
-    # The same sweep on the transistors at one corner shows where the model's ripple paths hold.
-    if corner == RIPPLE_CHECK:
-        run_model(folder, "ripple_transistors",
-                  ripple_deck([f".include {source / 'header.spice'}", f".include {source / 'cells.spice'}"],
-                              f".include {model.TOP}", "ripple_transistors.txt"))
-        figures["ripple_transistors"] = model.table(folder / "ripple_transistors.txt", 2)
+    # The same sweep on the transistors shows where the model's ripple paths hold.
+    run_model(folder, "ripple_transistors",
+              ripple_deck([f".include {source / 'header.spice'}", f".include {source / 'cells.spice'}"],
+                          f".include {model.TOP}", "ripple_transistors.txt"))
+    figures["ripple_transistors"] = model.table(folder / "ripple_transistors.txt", 2)
     run_model(folder, "duty", duty_deck(values, temp, vdd, osdi))
     figures["duty"] = model.table(folder / "duty.txt", 6)
     return figures
@@ -220,18 +218,18 @@ def draw(figures, out):
     from matplotlib import pyplot
 
     figure, axis = pyplot.subplots(figsize=(6, 3.5))
-    for corner in CORNERS:
+    for corner, colour in zip(CORNERS, ("C0", "C1", "C2")):
+        data = figures[corner]["ripple_transistors"]
+        axis.semilogx(data[:, 0], data[:, 1], color=colour, label=f"{corner}, extracted core")
         data = figures[corner]["ripple"]
-        axis.semilogx(data[:, 0], data[:, 1], label=f"{corner}, model")
-    data = figures[RIPPLE_CHECK]["ripple_transistors"]
-    axis.semilogx(data[:, 0], data[:, 1], "k--", label=f"{RIPPLE_CHECK}, extracted core")
+        axis.semilogx(data[:, 0], data[:, 1], color=colour, linestyle="--", label=f"{corner}, model")
     axis.axhline(36, color="0.5", linewidth=0.8)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("ripple rejection (dB)")
     axis.legend(fontsize=8)
-    axis.set_title(f"Ripple rejection at {RIPPLE_VIN} V in and 1 mA, Verilog-A model and extracted core", fontsize=10)
+    axis.set_title(f"Ripple rejection at {RIPPLE_VIN} V in and 1 mA, extracted core and Verilog-A model", fontsize=10)
     figure.tight_layout()
-    figure.savefig(out / "model_ripple.png", dpi=80)
+    figure.savefig(out / "ripple_rejection.png", dpi=80)
 
     data = figures["tt"]["duty"]
     figure, axes = pyplot.subplots(2, 1, figsize=(7, 4.5), sharex=True)
@@ -263,14 +261,14 @@ def main(argv=None):
             times = settle_times(data[:, 0], data[:, 1], starts, [start + DUTY_AWAKE for start in starts])
             at_10k = float(numpy.interp(1e4, figures[corner]["ripple"][:, 0], figures[corner]["ripple"][:, 1]))
             print(f"model {corner}: ripple rejection {at_10k:.1f} dB at 10 kHz, lowest "
-                  f"{figures[corner]['ripple'][:, 1].min():.1f} dB from 100 Hz to 1 MHz; "
+                  f"{figures[corner]['ripple'][:, 1].min():.1f} dB from 100 Hz to 10 MHz; "
                   f"duty cycle wakes to 1% in " + ", ".join(f"{value * 1e6:.2f}" for value in times) + " us")
-        check = figures[RIPPLE_CHECK]
-        for frequency in RIPPLE_POINTS:
-            print(f"ripple rejection at {frequency:g} Hz, {RIPPLE_CHECK}: model "
-                  f"{numpy.interp(frequency, check['ripple'][:, 0], check['ripple'][:, 1]):.1f} dB, extracted core "
-                  f"{numpy.interp(frequency, check['ripple_transistors'][:, 0], check['ripple_transistors'][:, 1]):.1f}"
-                  f" dB")
+        for corner in CORNERS:
+            check = figures[corner]
+            for frequency in RIPPLE_POINTS:
+                print(f"ripple rejection at {frequency:g} Hz, {corner}: model "
+                      f"{numpy.interp(frequency, check['ripple'][:, 0], check['ripple'][:, 1]):.1f} dB, extracted "
+                      f"core {numpy.interp(frequency, *check['ripple_transistors'].T):.1f} dB")
         print("\n".join(table_lines(figures, wakes, margins)))
         if arguments.plots:
             draw(figures, arguments.plots)

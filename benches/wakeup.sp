@@ -10,7 +10,7 @@ venable enable 0 pwl(0 0 1u 0 1.01u {vdd} 30u {vdd} 30.01u 0 31u 0 31.01u {vdd} 
 vloadset loadset 0 dc 1m
 
 .control
-save v(VOUT) v(xdut.xcore.GATE) v(xdut.xcore.xamplifier.X) v(xdut.xcore.xamplifier.LAG)
+save v(VOUT) v(VIN) v(xdut.xcore.GATE) v(xdut.xcore.xamplifier.X) v(xdut.xcore.xamplifier.LAG) v(xdut.xcore.xamplifier.WAKE)
 tran 5n 190u
 
 * Each wake is judged against the mean of the last 4 us before the next sleep. A measure that fails leaves
@@ -29,6 +29,22 @@ foreach index 0 1 2 3 4 5
   echo "wake at $&start s"
   print t_settle_us
   meas tran lag_at_wake find v(xdut.xcore.xamplifier.LAG) at=$&start
+
+  * Lag error where WAKE last falls through half of VIN, against the lag node's settled 1 mA level. A wake in which
+  * WAKE never falls, or a failed measure, prints 9999 mV or more.
+  let vin_final = 0
+  let lag_final = -10
+  meas tran vin_final avg v(VIN) from=$&final_from to=$&stop
+  meas tran lag_final avg v(xdut.xcore.xamplifier.LAG) from=$&final_from to=$&stop
+  let wake_half = vin_final/2
+  let t_release = 0
+  meas tran t_release when v(xdut.xcore.xamplifier.WAKE)=$&wake_half fall=last from=$&start to=$&final_from
+  let lag_error_mv = 9999
+  if t_release > start
+    meas tran lag_at_release find v(xdut.xcore.xamplifier.LAG) at=$&t_release
+    let lag_error_mv = (lag_at_release - lag_final)*1e3
+  end
+  print lag_error_mv
   meas tran vout_at_wake find v(VOUT) at=$&start
   meas tran vout_peak max v(VOUT) from=$&start to=$&stop
 end

@@ -76,15 +76,36 @@ xdetfb DETS DFB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 * 50 nA pull-up, a tenth of the bias density
 xdetup WAKE IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* LAG CEILING
+* In dropout FB stays only 20 to 40 mV under VREF, so neither input device starves while X climbs and winds the lag
+* node up. WAKE is therefore also raised once X asks the sink for about three times its full-load current.
+* copy of the sink, 0.6 uA at the 1 mA level, trips at 1 uA, 55 to 130 mV over it
+xceilsense CEIL X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 1 uA reference, two bias units
+xceilref1 CEIL IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xceilref2 CEIL IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* overrides the detector stack
+xceilup WAKE CEIL VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* holds the pull-up off while EN is low
+xceiloff CEIL EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * LAG PRESET
-* While WAKE is high the lag node is held between a follower and a diode, about 50 mV over its idle level, so the lag
-* capacitor never winds up during a slew and is ready for the next step.
+* While WAKE is high a tenth of the sink, fed about a tenth of its 31 uA full-load current, holds the lag node near
+* its 1 mA level, so the lag capacitor never winds up during a slew or a dropout. The follower from VBN still holds
+* it over the idle level while the first stage pulls X down after a release.
 xpresw PRES WAKE VIN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * follower, a copy of the VBN replica, 0.5 uA at the idle level
 xpreup PRES VBN LAG VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* diode, 2 uA at five times the sink's idle density, about 50 mV over idle
-xpredn LAG LAG PRED VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.25 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xpredsw PRED WAKE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* feed, 4 uA at tt from eight bias units in four, and the first stage adds up to 2 uA at wake
+xprefeed1 FEED IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprefeed2 FEED IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprefeed3 FEED IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprefeed4 FEED IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprefeedsw FEED WAKE LAG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The sink's copy is switched at its drain, as the feed is, so that both let go together while WAKE falls.
+* copy of the sink, its W/10 and L, 2.7 uA at the 1 mA level at tt
+xpredn PRED LAG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpredsw LAG WAKE PRED VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * LAG FLOOR
 * After a release the output overshoot bleeds through 11 uA for tens of us, and the first stage winds the lag node down

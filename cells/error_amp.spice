@@ -104,9 +104,11 @@ xprefeed4 FEEDD IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.1
 xprefeedsw FEED WAKEB FEEDD VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * copy of the sink, its W/10 and L, 2.7 uA at the 1 mA level at tt
 xpredn FEED FEED VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* One switch joins the copy to the lag node. It opens while WAKE still stands near LAG plus a threshold, before the
-* inverter stops the feed, so the copy never pulls the lag node down on its own as WAKE falls.
-xpreset LAG WAKE FEED VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* One lvt transmission gate joins the copy to the lag node, since in a dropout at 1.2 V in a plain NMOS switch has
+* only 0.6 V of gate drive. Both halves open before the inverter stops the feed, so the copy never pulls the lag
+* node down on its own as WAKE falls.
+xpreset LAG WAKE FEED VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpresetp LAG WAKEB FEED VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * trips low, near 0.6 V
 xwakeinvn WAKEB WAKE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xwakeinvp WAKEB WAKE VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

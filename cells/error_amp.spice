@@ -77,8 +77,8 @@ xdetfb DETS DFB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 xdetup WAKE IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * LAG CEILING
-* In dropout FB stays only 20 to 40 mV under VREF, so neither input device starves while X climbs and winds the lag
-* node up. WAKE is therefore also raised once X asks the sink for about three times its full-load current.
+* In dropout FB stays only tens of mV under VREF, so neither input device starves while X climbs and winds the lag
+* node up. WAKE is therefore also raised once X asks the sink for three to seven times its full-load current.
 * copy of the sink, 0.6 uA at the 1 mA level, trips at 1 uA, 55 to 130 mV over it
 xceilsense CEIL X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 1 uA reference, two bias units
@@ -96,7 +96,7 @@ xceiloff CEIL EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd
 xpresw PRES WAKE VIN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * follower, a copy of the VBN replica, 0.5 uA at the idle level
 xpreup PRES VBN LAG VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* feed, 4 uA at tt from eight bias units in four
+* feed, 4 uA at tt, four double bias units
 xprefeed1 FEEDD IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xprefeed2 FEEDD IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xprefeed3 FEEDD IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -104,11 +104,10 @@ xprefeed4 FEEDD IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.1
 xprefeedsw FEED WAKEB FEEDD VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * copy of the sink, its W/10 and L, 2.7 uA at the 1 mA level at tt
 xpredn FEED FEED VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* One lvt transmission gate joins the copy to the lag node, since in a dropout at 1.2 V in a plain NMOS switch has
-* only 0.6 V of gate drive. Both halves open before the inverter stops the feed, so the copy never pulls the lag
-* node down on its own as WAKE falls.
+* One lvt switch joins the copy to the lag node, since in a dropout at 1.2 V in an nfet_01v8 switch has too little
+* gate drive. It opens before the inverter stops the feed, so the copy never pulls the lag node down on its own as
+* WAKE falls.
 xpreset LAG WAKE FEED VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpresetp LAG WAKEB FEED VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * trips low, near 0.6 V
 xwakeinvn WAKEB WAKE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xwakeinvp WAKEB WAKE VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

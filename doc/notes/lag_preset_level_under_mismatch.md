@@ -10,7 +10,7 @@ Two 30-sample draws at ss on the extracted core missed the 10 us wake row in 6 a
 ## Fix
 
 - While WAKE is high, a copy of the sink (W 2 against the sink's 20, the same L 0.25) is fed 4 uA at tt from the bias, about a tenth of the 31 uA full-load sink current, so it sets the lag node at the sink's full-load density and tracks the sink over corner and mismatch. The first stage's current adds to the feed, not in place of it.
-- One nfet_01v8_lvt switch joins the copy to the lag node, and an inverter on WAKE stops the feed only after it opens. A first cut switched the copy at its source and the feed in series with the lag node: the feed switch opened first as WAKE fell, the copy pulled the lag node down alone, and the lag error at ss was -20 to -50 mV (8 samples).
+- One nfet_01v8_lvt switch joins the copy to the lag node, and an inverter on WAKE stops the feed only after it opens. A first cut switched the copy and the feed each with its own NMOS on WAKE: the feed switch, whose source sits at the lag node, opened first as WAKE fell, the copy pulled the lag node down alone, and the lag error at ss was -20 to -50 mV (8 samples).
 - An lvt transmission gate in place of the single switch, its PMOS driven from the inverter, stays closed until WAKE reaches the inverter's threshold, so the preset holds the lag node for longer while WAKE falls. It took the worst wake at ss to 12.49 us (4 of 48 wakes over 10 us) with the lag error still within -16.8 and +22.7 mV, and we dropped it.
 - The wakeup bench prints beside each wake time the lag error where WAKE last falls, against the settled 1 mA level of the lag node.
 

@@ -13,17 +13,18 @@ PORTS = ["VIN", "VSS", "INP", "INN", "GATE", "IBIAS", "EN", "ENB"]
 # Each row is one well type and its groups left to right. Group k of every row starts at one x, so the pair rows
 # line up as ABBA (A on INP) over BAAB with a dummy at each end. Each mirror sits beside its cascode.
 ROWS = [
-    ("nfet", [["xfloor", "xpreup", "xpresw", "xpredsw", "xpredn", "xholdn", "xoffx", "xfn", "xbottom", "xsink",
-               "xlimit", "xoffvbn", "xrepn", "xrepfn"]]),
+    ("nfet", [["xfloor", "xpreup", "xpresw", "xpreset", "xpredn", "xwakeinvn", "xholdn", "xoffx", "xceilsense", "xfn",
+               "xbottom", "xsink", "xlimit", "xoffvbn", "xrepn", "xrepfn"]]),
     ("nfet", [["xdetref", "xdetfb", "xoffwake", "xpull", "xdref", "xdfb", "xturn", "xturncas", "xnref", "xsinkp",
                "xoffnref", "xcasntop", "xcasnbottom", "xcaspfeed"]]),
     ("pfet", [["dummy", "xfb1", "xref1", "xref2", "xfb2", "dummy"],
               ["xpmircas", "xpmir", "xpush", "xpushcas", "xoffmir", "xholdp"],
               ["xfp", "xoffp", "xoffvbp", "xtop", "xsource"]]),
     ("pfet", [["dummy", "xref3", "xfb3", "xfb4", "xref4", "dummy"],
-              ["xdetup", "xoffbias", "xcaspdiode"],
+              ["xdetup", "xoffbias", "xcaspdiode", "xceilup", "xceiloff", "xprefeedsw", "xwakeinvp"],
               ["xrepp", "xrepfp"]]),
-    ("pfet", [["xtail1", "xtail2", "xbias", "xtail3", "xtail4", "xfeedn", "xfeedr", "xfeedrcas", "xcasnfeed"]]),
+    ("pfet", [["xtail1", "xtail2", "xbias", "xtail3", "xtail4", "xfeedn", "xfeedr", "xfeedrcas", "xcasnfeed",
+               "xceilref1", "xceilref2", "xprefeed1", "xprefeed2", "xprefeed3", "xprefeed4"]]),
 ]
 DUMMY = "xref1"
 RESISTOR = "xrlag1"
@@ -36,7 +37,7 @@ OWN_WELL = {"TAIL"}
 
 # COLUMNS (met4, left to right over the rows), which also order the tracks in a channel
 # IBIAS carries the input ripple, so INP stands between it and INN, whose source impedance is about 290 kOhm.
-COLUMNS = ["GATE", "LAG", "LAG5", "PRES", "PRED", "WAKE", "EN", "ENB", "X", "XC", "P", "SD", "VR", "VBN", "NREF",
+COLUMNS = ["GATE", "LAG", "LAG5", "PRES", "FEED", "WAKE", "WAKEB", "CEIL", "FEEDD", "EN", "ENB", "X", "XC", "P", "SD", "VR", "VBN", "NREF",
            "NREFC", "VBP", "VQ", "VCP", "VCN", "VCNB", "DETS", "DREF", "DFB", "PMIRC", "PMIRD", "PMIR", "IBIAS", "INP",
            "INN", "TAIL"]
 

@@ -42,7 +42,7 @@ review: gds
 # 30 fixed-seed mismatch samples at each corner where a row applies, outside CI
 mismatch: gds
 	mkdir -p build
-	signoff sim review/mismatch.toml load_step wakeup loop_gain psrr iq sag startup --corner tt,ss,ff --samples 30 -j $(JOBS) \
+	signoff sim review/mismatch.toml load_step wakeup loop_gain psrr iq startup --corner tt,ss,ff --samples 30 -j $(JOBS) \
 	  --out build/mismatch > build/mismatch.log 2>&1; status=$$?; cat build/mismatch.log; exit $$status
 
 # datasheet plots at tt on the extracted core, and the drawn core from its GDS

@@ -8,12 +8,13 @@ vloadset loadset 0 dc 0
 
 .control
 save i(vsupply) v(VOUT)
-tran 50n 300u
-* The wake overshoot bleeds through the string alone, so the window starts late.
-meas tran supply_current avg i(vsupply) from=250u to=300u
-meas tran vout_end avg v(VOUT) from=250u to=300u
-meas tran vout_early avg v(VOUT) from=250u to=275u
-meas tran vout_late avg v(VOUT) from=275u to=300u
+tran 50n 600u
+* The wake overshoot at no load, up to 35 mV on the extracted core, bleeds through the string's 1 uA alone at about
+* 0.1 mV/us, so the window starts 500 us after the edge.
+meas tran supply_current avg i(vsupply) from=500u to=600u
+meas tran vout_end avg v(VOUT) from=500u to=600u
+meas tran vout_early avg v(VOUT) from=500u to=550u
+meas tran vout_late avg v(VOUT) from=550u to=600u
 
 * An output still bleeding an overshoot leaves the pass device off, so that window prints no figure and the row fails.
 if abs(vout_late - vout_early) > 0.5m

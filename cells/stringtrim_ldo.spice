@@ -6,9 +6,7 @@ xcore VIN VSS VOUT VREF EN TRIM0 TRIM1 TRIM2 TRIM3 FB FB stringtrim_core
 .subckt stringtrim_core VIN VSS VOUT VREF EN TRIM0 TRIM1 TRIM2 TRIM3 FBSTRING FBAMP
 xpowerdown VIN VSS EN ENO ENB GATE power_down
 xreference VIN VSS ENO ENB IBIAS beta_ref
-xamplifier VIN VSS VREF FBAMP GATE IBIASAMP ENO ENB error_amp
-* The startup bench reads the reference current here, since the drawn amplifier's devices have no names.
-vbiasprobe IBIASAMP IBIAS dc 0
+xamplifier VIN VSS VREF FBAMP GATE IBIAS ENO ENB error_amp
 xpass VIN GATE VOUT pass_fet
 xstring VOUT VSS FBSTRING TRIM0 TRIM1 TRIM2 TRIM3 VIN trim_string
 

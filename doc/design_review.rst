@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, and again when the re-wake hold, the layout and the mismatch run changed it. Findings R1 to R9 come from those two readings. C1 to C7 were found later by measurement and are kept here with the same columns.
+The plan was reviewed before any circuit existed, again when the re-wake hold, the layout and the mismatch run changed it, and a third time for the robust start, the supply rejection, the input sag and the whole macro. Findings R1 to R14 come from those readings. C1 to C10 were found by measurement and are kept here with the same columns.
 
 Each row gives the failing case, its severity, the fix and the check that closes it, with the figure it gave on the current design. Rows and faults run in ``signoff run signoff/stringtrim_ldo.toml`` or in the block configurations signoff/error_amp.toml, signoff/beta_ref.toml and signoff/trim_string.toml. Review cases run with ``make review`` (configuration review/review.toml, outside CI). Unless a row says schematic, its figure comes from the extracted core: error_amp, beta_ref and trim_string as drawn and extracted (capacitance only), pass_fet and power_down as schematics with the wire loads between blocks.
 
@@ -20,31 +20,31 @@ Each row gives the failing case, its severity, the fix and the check that closes
      - high
      - N = 40, idle near 5 uA, every pole budgeted at both loads.
      - Row phase_margin at every corner. Review cases classab (tt, schematic) and loop_gain at no load and 100 uA (tt).
-     - Sink 3.87, 4.14, 6.26 and 31.0 uA and source 3.84, 3.84, 3.43 and 2.92 uA at no load, 10 uA, 100 uA and 1 mA. f_c 97, 214, 297 and 1111 kHz with 60.4, 69.5, 75.0 and 62.6 degrees at the same loads. The worst row figure is 61.0 degrees (ss, 1 mA). See C6 for the spread under mismatch.
+     - Sink 3.66 to 30.8 uA and source 3.64 to 2.73 uA from no load to 1 mA (classab). Margin 58.9 degrees at no load (f_c 90 kHz) and 74.2 degrees at 100 uA (269 kHz). The worst row figure is 56.9 degrees (ss, 1 mA). See C6 for the spread under mismatch.
    * - R2
      - The pole budget could not give 45 degrees at ff 85 C with res low, and G_mid moves with the resistor corner.
      - high
      - Margin budgeted as a sum over every pole at its worst corner. Compensated FB divider.
      - Row phase_margin at ff and ss. Review cases poles (ss, ff).
-     - Gate pole 3.38 MHz at ss and 2.54 MHz at ff, against f_c of 111 and 295 kHz at 10 uA. At 10 MHz the divider reads 1.50 dB (ss) and 0.37 dB (ff) over its DC ratio, with the amplifier input grounded for AC.
+     - Gate pole 3.39 MHz at ss and 2.51 MHz at ff. At 10 MHz the divider reads 1.50 dB (ss) and 0.37 dB (ff) over its DC ratio, with the amplifier input grounded for AC.
    * - R3
      - With a plain mirror, the first stage can't drive the sink when FB starts at 0 V.
      - high
      - Symmetrical first stage, output reaching within two Vdsat of VIN.
      - Row wake_sink of signoff/error_amp.toml (at least 125 uA) on the extracted amplifier. Row wakeup at every corner. Review case fb_sweep (tt, ss, ff, schematic).
-     - Sink 241.5, 137.3 and 203.6 uA at tt, ss and ff on the extracted amplifier, and 242.1, 137.3 and 203.6 uA on the schematic. See C3.
+     - Sink 137.3 uA at ss on the extracted amplifier with the cascoded first stage (signoff/error_amp.toml). fb_sweep on the schematic gives 240.7, 138.1 and 200.3 uA at tt, ss and ff. See C3.
    * - R4
      - The lag capacitor winds up during the wake slew and unwinds slowly.
      - high
      - A saturation detector holds the lag node near its idle level whenever an input device starves.
      - Row wakeup at every corner. Review case wake_light (tt, ss).
-     - First wake at 1 mA settles in 3.07, 5.97 and 1.79 us at tt, ss and ff (see C5 for ss). At 10 uA the wake overshoots 17.2 mV (tt) and 8.0 mV (ss) and is within 1% after 6.26 and 2.65 us.
+     - Worst wake at 1 mA 1.89, 3.92 and 2.13 us at tt, ss and ff. At 10 uA the wake now overshoots 38.0 mV (tt) and 17.6 mV (ss) and is within 1% after 25.2 and 11.5 us, against 17.2 and 8.0 mV in the previous release. Open, see C10.
    * - R5
      - The reference start-up branch conducts in power-down.
      - medium
-     - Start-up kicked by a capacitor from the EN buffer, branch in series with an EN switch, sense node held low while EN is low.
+     - Start-up branch in series with an EN switch. Since C8 a latch sets it while EN is low and copies of the core clear it, so no branch conducts in power-down or once the core runs.
      - Row powerdown_current (ff). Row reference_startup at every corner. Review case startup_branch (tt, ss, ff, schematic).
-     - Branch current 2.0 pA with EN low and 3.4 pA after start at ff, 85 C. Power-down current 16.1 nA at ff. Reference start 0.33, 0.39 and 0.30 us at tt, ss and ff.
+     - Branch current 0.16 nA with EN low and 0.25 nA after start at ff, 85 C. Power-down current 16.3 nA at ff. See C8 for the start times.
    * - R6
      - A model with one G_mid can't match the transistors' undershoot.
      - medium
@@ -56,7 +56,7 @@ Each row gives the failing case, its severity, the fix and the check that closes
      - high
      - layout/error_amp.py takes each device's nets from cells/error_amp.spice, so a schematic patch reaches the drawn amplifier when the fault's build runs ``make gds``. The beta_ref and trim_string scripts draw their wiring by hand, so a fault there, like a slip in the drawing itself, patches the layout script.
      - Faults check of signoff/stringtrim_ldo.toml and signoff/error_amp.toml. ``make gds`` rather than ``make layout``, which would run the whole sign-off inside the fault's copy.
-     - lag_hold_enables_swapped is caught by phase_margin (-10.7 to 2.2 degrees over the corners and loads). pair_dummy_gate_on_inn, a layout fault, is caught by lvs. lag_floor_on_vr undershoots 59.4 mV at worst at the corners, inside 80 mV, and is caught by undershoot_mismatch (89.9 mV at ss, sample 2). replica_four_units patches pass_fet, a schematic, and is caught by wakeup (11.1, 14.2 and 10.9 us at tt, ss and ff). With it applied to a copy, the model bench fitted a replica ratio of 10.2 to 10.6 instead of 40, and the model's worst undershoot at tt rose from 39.0 to 59.6 mV (``signoff sim`` of the model bench on the patched copy).
+     - lag_hold_enables_swapped is caught by phase_margin (-11.5 to 0.4 degrees over the corners and loads). pair_dummy_gate_on_inn, a layout fault, is caught by lvs; it now draws a dummy of the pair's own well at TAIL with its gate on INN. lag_floor_on_vr is caught by undershoot_mismatch (81.1 mV at ss, against 57.1 mV without it), a narrower margin than the 89.9 mV of the previous release, because the lag ceiling now also presets the lag node on a large return step. replica_four_units patches pass_fet, a schematic, and is caught by wakeup, whose run at ss voids because WAKE never falls. With it applied to a copy in the previous release, the model bench fitted a replica ratio of 10.2 to 10.6 instead of 40.
    * - R8
      - A MIM drawn with its bottom plate on LAG fails LVS, since the netlist takes the top plate first.
      - medium
@@ -68,7 +68,7 @@ Each row gives the failing case, its severity, the fix and the check that closes
      - medium
      - A row of the project's own, load_step.undershoot_mv at most 80 mV at ss with 8 fixed-seed samples, and ``make mismatch`` with 30.
      - Row undershoot_mismatch in CI. ``make mismatch``.
-     - Worst of 8 samples 63.4 mV (ss, sample 2). The worst of 30 is the same sample, see the table below.
+     - Worst of 8 samples 57.1 mV (ss, sample 6). See the table below for 30.
    * - C1
      - A load step 5 to 50 us after a release finds the lag node wound down and undershoots about 140 mV.
      - high
@@ -109,8 +109,56 @@ Each row gives the failing case, its severity, the fix and the check that closes
      - The next ``make mismatch`` run missed two rows at ss. 8 of 540 wakes took over 10 us (worst 12.8 us) and 4 of 90 samples rejected the ripple by less than 36 dB (worst 31.5 dB), largely in the same samples.
      - high
      - Six lag MIM units instead of nine, so the settling tail is shorter and the loop gain at 10 kHz higher. Open, the rows still miss on the extracted core.
-     - ``make mismatch``, wakeup and psrr at ss. Pending items mismatch_wakeup_ss and mismatch_ripple_ss.
-     - On the schematic at ss the worst wake went from 13.6 to 8.55 us and the worst ripple rejection from 33.7 to 36.7 dB. On the extracted core they are 12.9 us and 30.3 dB. See the note on the lag capacitor.
+     - ``make mismatch``, wakeup and psrr at ss.
+     - On the schematic at ss the worst wake went from 13.6 to 8.55 us and the worst ripple rejection from 33.7 to 36.7 dB. On the extracted core they were still 12.9 us and 30.3 dB, and C9 and R13 closed them.
+   * - C8
+     - The reference did not start on a slow enable edge: a 200 us EN ramp at tt and ramps of 100 and 200 us at ff, -20 C never started, and a 20 us ramp at ff, 85 C started 52 us late. The start-up relied on the charge of a fast edge, which the hold device drained while ENB fell slowly.
+     - high
+     - A start-up latch set while EN is low and by a rising VIN while the core is off, cleared by copies of the core, with the injector in series with the EN switch. Cascodes on every mirror of the core and on its output. See the notes on the reference start and the latch.
+     - Row reference_startup at every corner, whose bench now starts from EN edges of 10 ns, 100 us and 1 ms (the last with the input ripple) and VIN ramps of 100 us and 1 ms. Review cases startup at each process at -20 C and 85 C, startup_long_ramp (10 ms) and startup_sag.
+     - Worst start 0.75, 0.84 and 0.69 us at tt, ss and ff. At -20 C and 85 C the worst case starts in 0.73 and 0.76 us (tt), 0.84 and 0.86 us (ss), 0.67 and 0.69 us (ff). The VIN ramps, 10 ms included, have settled by 0.86 to 0.94 V in. After a sag to 0 V the latch sets again and the bias settles by 0.85 to 1.19 V in.
+   * - C9
+     - The ripple rejection was flat from 100 Hz to 10 kHz at about 41 dB (tt), so an input-referred path and not the loop set it. xturn and xpush, whose drains follow VIN, put about 75 nA/V into X at ss, and the reference current moved 24%/V.
+     - high
+     - Cascodes on xturn, xpush and xfeedr, a matched cascode on the PMOS mirror diode, the input pair in its own well at TAIL. The reference moves 2.1%/V. See the notes on the first stage's supply rejection and the reference's supply sensitivity.
+     - Row ripple_rejection at every corner, row ripple_rejection_mismatch (8 samples at ss), row bias_supply_sensitivity of signoff/beta_ref.toml, ``make mismatch`` psrr, ``make model`` for the sweep to 10 MHz.
+     - 56.6, 50.7 and 54.9 dB at tt, ss and ff, worst of 8 samples at ss 49.4 dB. First stage 0.27, 0.30 and 0.50 mV/V at the input (schematic). Reference 2.07, 2.14 and 2.20 %/V (extracted beta_ref). At 1 MHz 26.5 dB at ff, short of the plan's 30 dB, see the pending list.
+   * - R10
+     - In a dropout the lag node wound up where the detector could not see it, and the return from a sag to 1.2 V overshot 80 mV at tt and 88 mV at ff.
+     - high
+     - WAKE also rises when X asks the sink for three to seven times its full-load current, so the preset then holds the lag node at its 1 mA level. See the note on the lag wind-up in dropout.
+     - Rows of the project's own, sag_overshoot (36 mV) and poweron_overshoot (12 mV) at every corner, bench sag.
+     - Sag return 15.0, 31.5 and 25.5 mV at tt, ss and ff, worst of 1 mA and 10 uA. Power-on overshoot of a 1 ms ramp 0.66, 0.07 and 2.8 mV.
+   * - R11
+     - Once pass_fet is drawn, replica_four_units, which patches only its schematic, would no longer reach the simulation.
+     - high
+     - The pass_fet and power_down scripts will take their devices from the schematics. Both blocks are still schematics in this release, so the fault still reaches the simulation.
+     - Faults check of signoff/stringtrim_ldo.toml.
+     - Open until pass_fet is drawn. replica_four_units is caught today.
+   * - R12
+     - Nothing checks the loop with the top's wiring, where a few fF from GATE to FB cost about 3 degrees each.
+     - high
+     - FB and GATE kept apart by a VSS track in the top cell, and a row of the project's own on the whole extracted macro.
+     - Phase margin on the extracted macro, signoff/stringtrim_macro.toml.
+     - Open until the top cell is drawn. The estimated wire loads between blocks still stand in.
+   * - R13
+     - Under mismatch 6 of 180 wakes at ss took over 10 us (worst 12.9 us), because the preset's fixed step over idle left the lag node about 120 mV from its 1 mA level.
+     - medium
+     - The preset holds the lag node with a tenth-size copy of the sink fed a tenth of its full-load current, joined to it by an lvt switch. See the note on the preset level under mismatch.
+     - Row of the project's own, wakeup_mismatch (8 samples at ss, at most 10 us). ``make mismatch`` wakeup, which prints the lag error where WAKE falls.
+     - Worst of 8 samples at ss 7.16 us.
+   * - R14
+     - A slow EN edge could chatter on the input ripple.
+     - medium
+     - Not reproduced, no hysteresis added.
+     - The startup bench's 1 ms EN edge carries the 30 mV input ripple.
+     - Starts in 0.73, 0.76 and 0.46 us at tt, ss and ff with the ripple on.
+   * - C10
+     - After the changes of C8, C9, R10 and R13 and the redraw, a wake at no load peaks at 1.244 V at tt and one at 10 uA at 1.2436 V, over the 1.236 V of the output rows for about 7 us (11 uA bleeds 10 nF at 1.1 mV/us).
+     - medium
+     - None yet. The drawn X net's 41 fF slows the sink's release at the end of the slew. The iq bench reads its window 500 us after the edge. See the note on the no-load wake overshoot.
+     - Review case wake_light (tt, ss). Pending item wake_light_overshoot.
+     - Open. 38.0 mV at tt and 17.6 mV at ss in wake_light, against 17.2 and 8.0 mV in the previous release.
 
 Range crossings
 ---------------

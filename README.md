@@ -19,32 +19,37 @@ stringtrim_ldo is a 1.2 V low-dropout regulator hard macro in SKY130 for the alw
 
 ## Results
 
-All figures come from one run of `signoff run signoff/stringtrim_ldo.toml` on the extracted core: error_amp, beta_ref and trim_string as drawn and extracted (capacitance only), with pass_fet and power_down as schematics (junction areas, no layout in this release) and the estimated wire loads between blocks. tt is 1.8 V and 27 C, ss is 1.5 V, -20 C with resistors and capacitors high, ff is 1.9 V, 85 C with resistors and capacitors low. The trim rows use 30 fixed-seed mismatch samples at each corner, and the undershoot has a row of the project's own with 8 samples at ss.
+All figures come from one run of `signoff run signoff/stringtrim_ldo.toml` on the extracted core: error_amp, beta_ref and trim_string as drawn and extracted (capacitance only), with pass_fet and power_down as schematics (junction areas, no layout in this release) and the estimated wire loads between blocks. The quiescent current comes from `signoff sim signoff/stringtrim_ldo.toml iq --corner tt` on the same netlists. tt is 1.8 V and 27 C, ss is 1.5 V, -20 C with resistors and capacitors high, ff is 1.9 V, 85 C with resistors and capacitors low. The trim rows use 30 fixed-seed mismatch samples at each corner. The undershoot, the wake and the ripple rejection each have a row of the project's own with 8 samples at ss, and the input sag and power-on rows are the project's own.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Output at code 8, 10 uA and 1 mA, with ripple (V) | 1.164 to 1.236 | 1.207 to 1.210 | 1.203 to 1.207 | 1.207 to 1.211 |
-| Output after trim, 30 samples, 1.5 to 1.9 V, 10 uA and 1 mA (V) | 1.182 to 1.218 | 1.194 to 1.204 | 1.191 to 1.204 | 1.193 to 1.204 |
-| Output before trim at 27 C and 1.8 V, 30 samples (V) | printed | 1.187 to 1.232 | 1.185 to 1.232 | 1.188 to 1.231 |
-| Wake-up to 1% at 1 mA, worst of six wakes (us) | 10, stretch 4 at ss | 3.07 | 5.97, stretch missed | 1.79 |
-| Undershoot, 10 uA to 1 mA (mV) | 80 | 40.9 | 45.1 | 37.8 |
-| Undershoot at ss, 8 mismatch samples (mV) | 80 | | 63.4 | |
-| Phase margin at 10 uA and 1 mA (degrees) | 45 | 69.5, 62.6 | 73.8, 61.0 | 65.6, 63.3 |
-| Ripple rejection at 10 kHz, 1.5 V, 1 mA (dB) | 36 | 40.9 | 38.9 | 41.5 |
-| Quiescent current, no load (uA) | 30, stretch 15 | 12.4 | | |
-| Power-down current (nA) | 200 | | | 16.1 |
-| Reference start after enable or input ramp (us) | 2 | 0.33 | 0.39 | 0.30 |
-| Model against transistors, undershoot (%) | 15 | 4.7 | 13.9 | 5.5 |
+| Output at code 8, 10 uA and 1 mA, with ripple (V) | 1.164 to 1.236 | 1.202 to 1.206 | 1.202 to 1.206 | 1.201 to 1.205 |
+| Output after trim, 30 samples, 1.5 to 1.9 V, 10 uA and 1 mA (V) | 1.182 to 1.218 | 1.195 to 1.204 | 1.190 to 1.205 | 1.193 to 1.203 |
+| Output before trim at 27 C and 1.8 V, 30 samples (V) | printed | 1.190 to 1.223 | 1.190 to 1.223 | 1.190 to 1.223 |
+| Wake-up to 1% at 1 mA, worst of six wakes (us) | 10, stretch 4 at ss | 1.89 | 3.92 | 2.13 |
+| Wake-up at ss, 8 mismatch samples (us) | 10 | | 7.16 | |
+| Undershoot, 10 uA to 1 mA (mV) | 80 | 45.4 | 44.0 | 44.5 |
+| Undershoot at ss, 8 mismatch samples (mV) | 80 | | 57.1 | |
+| Phase margin at 10 uA and 1 mA (degrees) | 45 | 68.7, 61.1 | 73.5, 56.9 | 65.4, 62.8 |
+| Ripple rejection at 10 kHz, 1.5 V, 1 mA (dB) | 36 | 56.6 | 50.7 | 54.9 |
+| Ripple rejection at ss, 8 mismatch samples (dB) | 36 | | 49.4 | |
+| Overshoot after a sag to 1.2 V, 1 mA and 10 uA (mV) | 36 | 15.0 | 31.5 | 25.5 |
+| Overshoot of a 1 ms power-on ramp, 1 mA (mV) | 12 | 0.66 | 0.07 | 2.8 |
+| Quiescent current, no load (uA) | 30, stretch 15 | 13.05 | | |
+| Power-down current (nA) | 200 | | | 16.3 |
+| Reference start after EN edges of 10 ns to 1 ms and input ramps (us) | 2 | 0.75 | 0.84 | 0.69 |
+| Model against transistors, undershoot (%) | 15 | MODEL_TT | MODEL_SS | MODEL_FF |
 
-Each drawn cell also has a configuration of kind analog (signoff/error_amp.toml, signoff/beta_ref.toml, signoff/trim_string.toml) with zero DRC errors, an LVS match and one row of the project's own on that cell alone, with its next stage as load.
+Each drawn cell also has a configuration of kind analog (signoff/error_amp.toml, signoff/beta_ref.toml, signoff/trim_string.toml) with zero DRC errors, an LVS match and rows of the project's own on that cell alone, with its next stage as load.
 
 | Cell | Own row | Limit | Worst, extracted |
 |---|---|---|---|
-| error_amp | class-AB sink at wake, FB at 0 V (uA) | at least 125 | 137.3 at ss |
-| beta_ref | bias current into the amplifier's bias diode (uA) | 0.32 to 0.74 | 0.359 at ss, 0.678 at ff |
+| error_amp | class-AB sink at wake, FB at 0 V (uA) | at least 125 | 138.1 at ss |
+| beta_ref | bias current into the amplifier's bias diode (uA) | 0.32 to 0.74 | 0.376 at ss, 0.652 at ff |
+| beta_ref | bias current's change from 1.5 to 1.9 V in (%/V) | at most 5 | 2.20 at ff |
 | trim_string | tap error from the designed table (%) | at most 0.1 | 0.018 at ff |
 
-The model row compares the Verilog-A model (model/stringtrim_ldo.va), fitted at each corner from block runs on the extracted core, with the transistors on the three steps of load_step. Three planted circuit faults and one layout fault are caught: lag_floor_on_vr by the 8-sample undershoot row, lag_hold_enables_swapped by the phase margin, replica_four_units (which moves the model's fitted replica ratio) by the wake-up row, and pair_dummy_gate_on_inn by the LVS of signoff/error_amp.toml. signoff/pending holds the two rows that miss at ss in the 30-sample mismatch run outside CI, and the plan's 10% model budget at ss, which the model misses on one step. The datasheet in doc/ has the ports, the operation, the electrical table and the plots. The design review table sits beside it, and each design failure met so far has a short design note.
+The model row compares the Verilog-A model (model/stringtrim_ldo.va), fitted at each corner from block runs on the extracted core, with the transistors on the three steps of load_step. Three planted circuit faults and one layout fault are caught: lag_floor_on_vr by the 8-sample undershoot row, lag_hold_enables_swapped by the phase margin, replica_four_units (which moves the model's fitted replica ratio) by the wake-up row, and pair_dummy_gate_on_inn by the LVS of signoff/error_amp.toml. `make mismatch` ran 30 samples at each corner and every row held in every sample (see the datasheet). signoff/pending holds what stays open: the wake overshoot at no load and 10 uA, the plan's 30 dB of ripple rejection at 1 MHz, and the model budget of the plan where it is missed. The datasheet in doc/ has the ports, the operation, the electrical table and the plots. The design review table sits beside it, and each design failure met so far has a short design note.
 
 The specification has no logic, so there is no RTL, no Icarus reset test and no OpenROAD flow in this project. The trim code and the enable are pins.
 
@@ -60,7 +65,7 @@ make test               # gm/ID tables, pytest, the drawn core and signoff run o
 
 `signoff` is a tool this project needs: it runs the benches at every corner and judges each figure against the specification. Only SIGNOFF PASS, the last line of its output, is signed off. While a row of the specification or a planted fault fails and stands in signoff/pending, the verdict is SIGNOFF OPEN. The project's own items in that list (keys without a colon) are records of misses outside CI and are printed with it.
 
-`make sim` and `make trim SEED=7` run on the extracted core once `make gds` has drawn it. `make trim` trims mismatch draw 7 at tt and prints VOUT before and after. Other targets are `make gds` (the drawn core in build/layout, from the kit's Magic device generators and the scripts in layout/), `make gmid` (gm/ID tables in build/gmid), `make review` and `make mismatch` (the design review cases and the 30-sample mismatch record, outside CI), `make plots` (the datasheet plots and the layout picture in doc/plots, drawn by stringtrim/plots.py and layout/picture.py) and `make model`. `make model` fits the model at tt, ss and ff through the model bench, runs wakeup and loop_gain on the transistors beside it, prints the model against the transistors for undershoot, wake time and phase margin, and draws the model's ripple sweep and duty cycle (stringtrim/model_record.py). It takes about 6 minutes on 8 cores.
+`make sim` and `make trim SEED=7` run on the extracted core once `make gds` has drawn it. `make trim` trims mismatch draw 7 at tt and prints VOUT before and after. Other targets are `make gds` (the drawn core in build/layout, from the kit's Magic device generators and the scripts in layout/), `make gmid` (gm/ID tables in build/gmid), `make review` and `make mismatch` (the design review cases and the 30-sample mismatch record, outside CI), `make plots` (the datasheet plots and the layout picture in doc/plots, drawn by stringtrim/plots.py and layout/picture.py) and `make model`. `make model` fits the model at tt, ss and ff through the model bench, runs wakeup and loop_gain on the transistors beside it, prints the model against the transistors for undershoot, wake time and phase margin, and draws the ripple rejection from 100 Hz to 10 MHz on the extracted core beside the model, and the model's duty cycle (stringtrim/model_record.py). It takes about 6 minutes on 8 cores.
 
 ## Repository
 

@@ -18,18 +18,19 @@ Code k sets the output error to -3.0% + 0.4% k, so code 0 is the lowest output, 
 ## Operation
 
 - The first stage is a pfet_01v8_lvt pair at 1 uA a side with three mirrors, so its output X swings within two Vdsat of either rail whatever FB is. A 375 kOhm and 10.9 pF lag network from X to VSS sets the mid-band gain.
+- The mirror outputs whose drains would follow VIN (xturn, xpush and the NMOS reference feed) are cascoded, and the PMOS mirror diode carries a matched cascode, so the first stage refers 0.3 to 0.5 mV of offset to its input per volt of VIN. The input pair sits in its own n-well tied to TAIL, which keeps the input ripple off the pair's gates.
 - X drives a Monticelli floating class-AB stage idling at 4 uA. Its sink current flows through the diode-connected replica in pass_fet, and the 40 pass units carry about 36 times that current (the ratio falls with VIN - VOUT, as the design note on the pass ratio explains).
 - A cascode gated by VBN limits the sink at wake to 240 uA at tt and 137 uA at ss, so the output ramps at 5 to 9 mA.
-- A saturation detector raises WAKE when either input device starves. While it is high, the lag node is held near its idle level, so the lag capacitor neither winds up at wake nor unwinds slowly after it.
+- A saturation detector raises WAKE when either input device starves, and a small copy of the sink on X raises it too once X asks for three to seven times the full-load sink current, as in a dropout. While WAKE is high, a tenth-size copy of the sink fed a tenth of its full-load current holds the lag node at its 1 mA level, so the lag capacitor neither winds up at wake or in a dropout nor unwinds slowly after it.
 - A transmission gate in series with the lag resistor opens while EN is low, so the lag capacitor keeps its charge through a short sleep and the next wake starts from the operating level.
-- The beta-multiplier reference (0.5 uA at tt) starts from a kick through a 50 fF MIM on the enable edge, and its start-up branch draws no static current.
+- The beta-multiplier reference (0.49 uA at tt) has a cascode on each mirror and on its output, so its current moves about 2%/V with VIN. A start-up latch, set while EN is low and by a rising VIN while the core is off, injects until copies of the core current clear it. It starts the core on any EN edge or VIN ramp, and no branch of it conducts in power-down or once the core runs.
 
 | Operating point at tt, 1.8 V (review case classab, schematic) | No load | 10 uA | 100 uA | 1 mA |
 |---|---|---|---|---|
-| Class-AB sink (uA) | 3.87 | 4.14 | 6.26 | 31.0 |
-| Class-AB source (uA) | 3.84 | 3.84 | 3.43 | 2.92 |
-| Amplifier output X (V) | 0.482 | 0.485 | 0.503 | 0.578 |
-| VOUT at code 8 (V) | 1.2105 | 1.2103 | 1.2093 | 1.2069 |
+| Class-AB sink (uA) | 3.66 | 3.93 | 6.04 | 30.8 |
+| Class-AB source (uA) | 3.64 | 3.63 | 3.21 | 2.73 |
+| Amplifier output X (V) | 0.480 | 0.483 | 0.502 | 0.577 |
+| VOUT at code 8 (V) | 1.2058 | 1.2056 | 1.2046 | 1.2022 |
 
 ## Electrical characteristics
 

@@ -23,11 +23,16 @@ module stringtrim_ldo_model(VIN, VSS, VOUT, VREF, EN, TRIM0, TRIM1, TRIM2, TRIM3
   parameter real r_lag = 375k from (0:inf);
   parameter real c_lag = 10.9p from (0:inf);
   parameter real t_detect = 0.8 from (0:1);       // share of the tail on one side where the detector trips
-  // The preset's current out of the lag node at wake, a cubic in its distance from lag_preset
-  parameter real lag_preset = 0.53 from (0:inf);
-  parameter real preset_1 = 20u;
-  parameter real preset_2 = 0;
-  parameter real preset_3 = 0;
+  parameter real x_ceiling = 0.65 from (0:inf);   // X where the lag ceiling raises WAKE
+  parameter real v_ceiling = 10m from (0:inf);    // X swing per unit of its tanh
+  // While WAKE is high the sink copy pulls the lag node down through its switch against the feed and the follower.
+  parameter real lag_preset = 0.53 from (0:inf);  // lag level where the preset carries nothing
+  parameter real preset_feed = 4u from [0:inf);
+  parameter real preset_copy = 4u from (0:inf);   // copy current at lag_preset
+  parameter real v_copy = 40m from (0:inf);       // lag swing per e-fold of copy current
+  parameter real preset_switch = 10u from (0:inf);  // switch's limit on the copy current
+  parameter real preset_up = 0.1u from [0:inf);   // follower current at lag_preset
+  parameter real v_up = 50m from (0:inf);
   parameter real lag_floor = 0.3 from [0:inf);    // lag level where the floor follower sources i_floor
   parameter real i_floor = 0.2u from [0:inf);
   parameter real v_floor = 40m from (0:inf);      // floor follower slope, n U_T
@@ -71,7 +76,7 @@ module stringtrim_ldo_model(VIN, VSS, VOUT, VREF, EN, TRIM0, TRIM1, TRIM2, TRIM3
   // REFERENCE
   parameter real t_start = 0.2u from (0:inf);     // bias start time constant
 
-  real ut, enable, running, code, division, vd, t, starved, shift, push, pull, u, sink, share, source, vsg, vsd, vp;
+  real ut, enable, running, code, division, vd, t, starved, ceiling, wake, copy, push, pull, u, sink, share, source, vsg, vsd, vp;
 
   analog function real softplus;
     input z;
@@ -148,10 +153,13 @@ module stringtrim_ldo_model(VIN, VSS, VOUT, VREF, EN, TRIM0, TRIM1, TRIM2, TRIM3
     // The hold gate opens R_lag while EN is low.
     I(x, lag) <+ enable * V(x, lag) / r_lag + 1e-12 * V(x, lag);
     I(lag, VSS) <+ c_lag * ddt(V(lag, VSS));
-    // The preset acts while an input device starves, where the detector sees the tail steered past t_detect.
+    // WAKE rises where the detector sees the tail steered past t_detect, or where X passes the ceiling.
     starved = 0.5 * (1 + clipped_tanh((t * t - t_detect * t_detect) / 0.02));
-    shift = V(lag, VSS) - lag_preset;
-    I(lag, VSS) <+ running * starved * shift * (preset_1 + shift * (preset_2 + shift * preset_3));
+    ceiling = 0.5 * (1 + clipped_tanh((V(x, VSS) - x_ceiling) / v_ceiling));
+    wake = 1 - (1 - starved) * (1 - ceiling);
+    copy = preset_copy * limexp((V(lag, VSS) - lag_preset) / v_copy);
+    copy = copy * preset_switch / (copy + preset_switch);
+    I(lag, VSS) <+ running * wake * (copy - preset_feed - preset_up * limexp((lag_preset - V(lag, VSS)) / v_up));
     I(VIN, lag) <+ running * i_floor * limexp((lag_floor - V(lag, VSS)) / v_floor);
 
     // CLASS-AB STAGE

@@ -28,7 +28,8 @@ X_LOW = 0.25
 X_HIGH = 0.8
 X_STEP = 2e-3
 # FIRST STAGE SWEEP ABOUT VREF
-FB_SPAN = 0.3
+# The cascoded stage at ff still rises by 5% of its gain 0.3 V from balance, so FB runs from 0 V to twice VREF.
+FB_SPAN = 0.6
 FB_STEP = 0.5e-3
 # The input's ripple is applied at the ripple row's frequency.
 RIPPLE_FREQUENCY = 10e3
@@ -122,7 +123,8 @@ def deck(title, header, netlist, body, control):
 
 
 def operating_deck(header, netlist):
-    """X forced from below idle to past full load, the pass device into a held VOUT, for the operating levels."""
+    """X forced from below idle to past full load, the pass device into a held VOUT, for the operating levels and
+    the level of X where the lag ceiling raises WAKE."""
     body = amplifier("\n".join([
         "xpass VIN GATE VOUT pass_fet",
         f"vout VOUT 0 dc {VOUT}",
@@ -131,7 +133,7 @@ def operating_deck(header, netlist):
     ]))
     control = [
         f"dc vx {X_LOW} {X_HIGH} {X_STEP}",
-        "wrdata operating.txt i(vout) v(GATE) i(vbiasprobe) v(xamplifier.lag) i(vx)",
+        "wrdata operating.txt i(vout) v(GATE) i(vbiasprobe) v(xamplifier.lag) i(vx) v(xamplifier.wake)",
     ]
     return deck("model fit: operating levels", header, netlist, body, control)
 
@@ -575,25 +577,67 @@ def fit_detector(vd, wake, vdd, stage):
     return sum(shares) / 2
 
 
+def preset_current(lag, lag_preset, preset_feed, preset_copy, v_copy, preset_switch, preset_up, v_up):
+    """Current into the lag node while WAKE is high: the feed and the follower push it up, the sink copy pulls it
+    down through the switch, which limits the copy's current."""
+    copy = preset_copy * numpy.exp((numpy.asarray(lag) - lag_preset) / v_copy)
+    copy = copy * preset_switch / (copy + preset_switch)
+    return preset_feed + preset_up * numpy.exp((lag_preset - numpy.asarray(lag)) / v_up) - copy
+
+
 def fit_preset(lag, current):
-    """The preset's current into the lag node at wake, as a cubic in the lag node's distance from where it is zero.
-    The cubic must fall through the whole span, or the preset would let the lag node run away."""
+    """The preset's current into the lag node at wake, within PRESET_SPAN of the level where it is zero, as the sink
+    copy's diode joined through its switch against the feed and the VBN follower. The law must fall through the
+    whole span, or the preset would let the lag node run away."""
+    from scipy.optimize import least_squares
+
     lag, current = numpy.asarray(lag), numpy.asarray(current)
-    level = crossing(lag, current, 0.0, "the preset's current")
+    if not (numpy.all(numpy.isfinite(lag)) and numpy.all(numpy.isfinite(current))):
+        raise FitError("the lag sweep or the preset's current holds a value that is not a number")
+    order = numpy.argsort(lag)
+    lag, current = lag[order], current[order]
+    level = crossing(lag, -current, 0.0, "the preset's current")
     use = numpy.abs(lag - level) <= PRESET_SPAN
     if numpy.count_nonzero(use) < 10:
         raise FitError("too few points of the lag sweep lie about the preset's level")
-    cubic, square, linear, constant = numpy.polyfit(lag[use] - level, current[use], 3)
-    span = numpy.linspace(-PRESET_SPAN, PRESET_SPAN, 41)
-    if not numpy.all(linear + 2 * square * span + 3 * cubic * span ** 2 < 0):
+    lag, current = lag[use], current[use]
+    scale = float(numpy.max(numpy.abs(current)))
+    units = numpy.array([scale, scale, 1, scale, scale, 1])
+
+    def residual(values):
+        return (preset_current(lag, level, *(values * units)) - current) / scale
+
+    result = least_squares(residual, [0.3, 0.3, 0.04, 1.0, 0.01, 0.05],
+                           bounds=([0, 0, 5e-3, 0, 0, 5e-3], [10, 10, 0.5, 10, 10, 0.5]))
+    feed, copy, v_copy, switch, up, v_up = (float(value) for value in result.x * units)
+    span = numpy.linspace(lag.min(), lag.max(), 101)
+    fitted = preset_current(span, level, feed, copy, v_copy, switch, up, v_up)
+    if not numpy.all(numpy.diff(fitted) < 0):
         raise FitError("the preset's current does not fall as the lag node rises")
-    fitted = constant + linear * span + square * span ** 2 + cubic * span ** 3
-    worst = float(numpy.max(numpy.abs(numpy.interp(span, lag[use] - level, current[use]) - fitted)))
-    scale = float(numpy.max(numpy.abs(current[use])))
-    if worst > 0.1 * scale:
-        raise FitError(f"a cubic fits the preset's current only to {worst / scale * 100:.1f}% of its largest")
-    return {"lag_preset": float(level), "preset_1": float(-linear), "preset_2": float(-square),
-            "preset_3": float(-cubic)}
+    worst = float(numpy.max(numpy.abs(residual(result.x))))
+    if not result.success or worst > 0.1:
+        raise FitError(f"the sink copy and its feed fit the preset's current only to {worst * 100:.1f}% of its "
+                       f"largest")
+    return {"lag_preset": float(level), "preset_feed": feed, "preset_copy": copy, "v_copy": v_copy,
+            "preset_switch": switch, "preset_up": up, "v_up": v_up, "preset_fit_error": worst}
+
+
+def fit_ceiling(x, wake, vdd, x_full):
+    """The level of X where the lag ceiling raises WAKE through half of VIN, and the X swing per unit of the tanh
+    that it rises along, from its 10% and 90% crossings. WAKE must be low at full load."""
+    x, wake = numpy.asarray(x), numpy.asarray(wake)
+    if not (numpy.all(numpy.isfinite(x)) and numpy.all(numpy.isfinite(wake))):
+        raise FitError("the sweep of X or WAKE holds a value that is not a number")
+    order = numpy.argsort(x)
+    x, wake = x[order], wake[order]
+    above = x >= x_full
+    if not (above.any() and wake[above][0] < 0.1 * vdd and wake[-1] > 0.9 * vdd):
+        raise FitError("WAKE is not low at full load and high at the top of the sweep of X")
+    x, wake = x[above], wake[above]
+    low = crossing(x, wake, 0.1 * vdd, "WAKE over full load")
+    middle = crossing(x, wake, 0.5 * vdd, "WAKE over full load")
+    high = crossing(x, wake, 0.9 * vdd, "WAKE over full load")
+    return {"x_ceiling": float(middle), "v_ceiling": float((high - low) / (2 * math.atanh(0.8)))}
 
 
 def fit_start(time, current, edge=1e-6):
@@ -635,7 +679,7 @@ def fit(folder, header, netlist, vdd, temp):
     values = {}
 
     simulate(folder, "operating", operating_deck(header, netlist))
-    data = table(folder / "operating.txt", 10)
+    data = table(folder / "operating.txt", 12)
     check_bias(data[:, 5])
     x, load, gate, lag_sweep, x_current = data[:, 0], data[:, 1], data[:, 3], data[:, 7], data[:, 9]
     x_light = crossing(x, load, LIGHT_LOAD, "the pass current")
@@ -643,6 +687,7 @@ def fit(folder, header, netlist, vdd, temp):
     gate_light = float(numpy.interp(x_light, x, gate))
     gate_full = float(numpy.interp(x_full, x, gate))
     values.update({"x_light": x_light, "x_full": x_full, "gate_light": gate_light, "gate_full": gate_full})
+    values.update(fit_ceiling(x, data[:, 11], vdd, x_full))
 
     simulate(folder, "class_ab", class_ab_deck(header, netlist, gate_light, sink, source))
     data = table(folder / "class_ab.txt", 2 * (1 + len(sink) + len(source)))
@@ -713,8 +758,11 @@ def fit(folder, header, netlist, vdd, temp):
     data = table(folder / "wake.txt", 2 * (3 + len(sink)))
     check_bias(data[:, 5])
     lag, lag_current, x_wake = data[:, 0], data[:, 1], data[:, 3]
-    # The current that R_lag carries from X is taken out, leaving the preset's own.
-    values.update(fit_preset(lag, lag_current - (x_wake - lag) / values["r_lag"]))
+    # The currents that R_lag carries from X and the floor follower carries from VIN are taken out, leaving the
+    # preset's own.
+    values.update(fit_floor(lag_sweep, x, values["r_lag"]))
+    floor = values["i_floor"] * numpy.exp((values["lag_floor"] - lag) / values["v_floor"])
+    values.update(fit_preset(lag, lag_current - (x_wake - lag) / values["r_lag"] - floor))
     rest = crossing(lag, lag_current, 0.0, "the lag node's current at wake")
     values["i_limit"] = float(numpy.interp(rest, lag, numpy.abs(data[:, 7::2]).sum(axis=1)))
 
@@ -726,14 +774,14 @@ def fit(folder, header, netlist, vdd, temp):
     values.update(fit_string(printed(log, "top_a"), printed(log, "open_v"), printed(log, "fed_v"),
                              complex(printed(log, "transfer_real"), printed(log, "transfer_imag")),
                              complex(printed(log, "impedance_real"), printed(log, "impedance_imag"))))
-    values.update(fit_floor(lag_sweep, x, values["r_lag"]))
     return values
 
 
 # MODEL PARAMETERS AND DECKS
 
 PARAMETERS = ("gm1", "i_tail", "v_offset", "x_rest", "i_rest", "v_rest", "i_rest_offset", "c_x", "r_lag", "c_lag",
-              "t_detect", "lag_preset", "preset_1", "preset_2", "preset_3", "lag_floor", "i_floor", "v_floor",
+              "t_detect", "x_ceiling", "v_ceiling", "lag_preset", "preset_feed", "preset_copy", "v_copy",
+              "preset_switch", "preset_up", "v_up", "lag_floor", "i_floor", "v_floor",
               "i_idle", "x_idle", "v_sink", "i_source_floor", "v_source", "i_limit", "lambda_source", "vsd_light",
               "x_supply", "gate_supply", "c_gate_supply", "vin_fit", "c_gate", "c_gd", "c_xg",
               "is_pass", "vt_pass", "n_pass", "lambda_pass", "sigma_pass", "ratio",

@@ -109,6 +109,12 @@ def test_first_stage_inverted_fails():
         model.fit_first_stage(vd, -current)
 
 
+def test_first_stage_wide_tanh_is_recovered_over_the_whole_sweep():
+    values = model.fit_first_stage(*first_stage_sweep(gm1=19e-6, i_tail=2.6e-6, span=model.FB_SPAN))
+    assert values["gm1"] == pytest.approx(19e-6, rel=1e-2)
+    assert values["i_tail"] == pytest.approx(2.6e-6, rel=1e-3)
+
+
 def test_first_stage_without_plateau_fails():
     with pytest.raises(model.FitError):
         model.fit_first_stage(*first_stage_sweep(span=0.05))
@@ -301,21 +307,89 @@ def test_model_card_needs_every_parameter():
 
 # LAG PRESET
 
-def test_preset_cubic_known_answer():
+# The feed balances the limited copy less the follower at lag_preset, so the current is zero there.
+PRESET = {"lag_preset": 0.64, "preset_feed": 3.6e-6 * 11 / 14.6 - 0.13e-6, "preset_copy": 3.6e-6, "v_copy": 0.042,
+          "preset_switch": 11e-6, "preset_up": 0.13e-6, "v_up": 0.057}
+
+
+def preset_sweep():
     lag = numpy.linspace(0.2, 0.9, 351)
-    shift = lag - 0.5
-    current = -(20e-6 * shift - 80e-6 * shift ** 2 + 1e-3 * shift ** 3)
-    values = model.fit_preset(lag, current)
-    assert values["lag_preset"] == pytest.approx(0.5, abs=1e-4)
-    assert values["preset_1"] == pytest.approx(20e-6, rel=1e-3)
-    assert values["preset_2"] == pytest.approx(-80e-6, rel=1e-3)
-    assert values["preset_3"] == pytest.approx(1e-3, rel=1e-3)
+    return lag, model.preset_current(lag, *PRESET.values())
+
+
+def test_preset_known_answer():
+    values = model.fit_preset(*preset_sweep())
+    assert values["lag_preset"] == pytest.approx(0.64, abs=1e-4)
+    for key in ("preset_feed", "preset_copy", "v_copy", "preset_switch", "preset_up", "v_up"):
+        assert values[key] == pytest.approx(PRESET[key], rel=2e-2), key
+
+
+def test_preset_sweep_in_either_order():
+    lag, current = preset_sweep()
+    assert model.fit_preset(lag[::-1], current[::-1])["v_copy"] == pytest.approx(PRESET["v_copy"], rel=2e-2)
 
 
 def test_preset_that_pushes_the_lag_node_away_fails():
     lag = numpy.linspace(0.2, 0.9, 351)
     with pytest.raises(model.FitError):
         model.fit_preset(lag, 20e-6 * (lag - 0.5))
+
+
+def test_preset_that_never_crosses_zero_fails():
+    lag, current = preset_sweep()
+    with pytest.raises(model.FitError):
+        model.fit_preset(lag, current + 20e-6)
+
+
+def test_preset_with_garbled_current_fails():
+    lag, current = preset_sweep()
+    current[100] = numpy.nan
+    with pytest.raises(model.FitError):
+        model.fit_preset(lag, current)
+
+
+def test_preset_that_the_law_cannot_describe_fails():
+    lag = numpy.linspace(0.2, 0.9, 351)
+    with pytest.raises(model.FitError):
+        model.fit_preset(lag, -10e-6 * numpy.sign(lag - 0.5) * (1 + 0.5 * numpy.sin(80 * lag)))
+
+
+# LAG CEILING
+
+def ceiling_sweep(level=0.62, width=8e-3):
+    x = numpy.arange(0.25, 0.8, 2e-3)
+    return x, 0.9 * (1 + numpy.tanh((x - level) / width))
+
+
+def test_ceiling_known_answer():
+    values = model.fit_ceiling(*ceiling_sweep(), 1.8, 0.55)
+    assert values["x_ceiling"] == pytest.approx(0.62, abs=2e-4)
+    assert values["v_ceiling"] == pytest.approx(8e-3, rel=2e-2)
+
+
+def test_ceiling_sweep_in_either_order():
+    x, wake = ceiling_sweep(level=0.66, width=12e-3)
+    values = model.fit_ceiling(x[::-1], wake[::-1], 1.8, 0.55)
+    assert values["x_ceiling"] == pytest.approx(0.66, abs=2e-4)
+    assert values["v_ceiling"] == pytest.approx(12e-3, rel=2e-2)
+
+
+def test_ceiling_high_at_full_load_fails():
+    with pytest.raises(model.FitError):
+        model.fit_ceiling(*ceiling_sweep(level=0.5), 1.8, 0.55)
+
+
+def test_ceiling_that_never_trips_fails():
+    x, _ = ceiling_sweep()
+    with pytest.raises(model.FitError):
+        model.fit_ceiling(x, numpy.zeros_like(x), 1.8, 0.55)
+
+
+def test_ceiling_with_garbled_wake_fails():
+    x, wake = ceiling_sweep()
+    wake[200] = numpy.nan
+    with pytest.raises(model.FitError):
+        model.fit_ceiling(x, wake, 1.8, 0.55)
 
 
 # SATURATION DETECTOR

@@ -47,6 +47,9 @@ PRESET_SPAN = 0.25
 # X falls well under its light-load level while the output bleeds down after a release.
 REST_BELOW = 0.15
 REST_ABOVE = 0.05
+# Once GATE reaches VIN the current into X steps by up to 30 nA at ff, outside the class-AB law, so the rest law
+# is fitted where GATE stays this far under VIN.
+GATE_HEADROOM = 20e-3
 # LAG SWEEP IN THE WAKE STATE
 LAG_LOW = 0.2
 LAG_STEP = 2e-3
@@ -425,13 +428,17 @@ def rest_current(x, x_rest, i_rest, v_rest, i_rest_offset):
     return i_rest * numpy.exp(-(numpy.asarray(x) - x_rest) / v_rest) + i_rest_offset
 
 
-def fit_rest(x, current, x_light, x_full):
+def fit_rest(x, current, x_light, x_full, headroom):
     """The current into X at balance against X, from well under the light-load level to past full load, as an
-    exponential that falls as X rises. Its slope is the output conductance of X."""
+    exponential that falls as X rises. Its slope is the output conductance of X. Headroom is VIN less GATE, and
+    points where GATE has reached VIN are left out."""
     from scipy.optimize import least_squares
 
-    x, current = numpy.asarray(x), numpy.asarray(current)
-    use = (x >= x_light - REST_BELOW) & (x <= x_full + REST_ABOVE)
+    x, current, headroom = numpy.asarray(x), numpy.asarray(current), numpy.asarray(headroom)
+    if not (x.shape == current.shape == headroom.shape and numpy.all(numpy.isfinite(current))
+            and numpy.all(numpy.isfinite(headroom))):
+        raise FitError("the sweep of X, its current and GATE's headroom do not pair up as numbers")
+    use = (x >= x_light - REST_BELOW) & (x <= x_full + REST_ABOVE) & (headroom > GATE_HEADROOM)
     if numpy.count_nonzero(use) < 10:
         raise FitError("too few points of X lie about the load range")
     x, current = x[use], current[use]
@@ -443,7 +450,7 @@ def fit_rest(x, current, x_light, x_full):
         i_rest, v_rest, offset = values
         return (rest_current(x, x_light, i_rest * scale, v_rest, offset * scale) - current) / scale
 
-    result = least_squares(residual, [1.0, 0.05, 0.0], bounds=([0, 1e-3, -1], [10, 1, 1]))
+    result = least_squares(residual, [1.0, 0.05, 0.0], bounds=([0, 1e-3, -5], [10, 1, 5]))
     worst = float(numpy.max(numpy.abs(residual(result.x))))
     if not result.success or worst > 0.15:
         raise FitError(f"an exponential fits the current into X at balance only to {worst * 100:.1f}% of its largest")
@@ -714,7 +721,8 @@ def fit(folder, header, netlist, vdd, temp):
     # The current into X at balance, less the first stage's share at its offset and the lag branch's, is what X's
     # own conductance carries. The lag branch carries the floor follower's current when X is held low.
     balance = values["i_tail"] * math.tanh(-values["gm1"] * values["v_offset"] / values["i_tail"])
-    values.update(fit_rest(x, x_current - balance - (lag_sweep - x) / values["r_lag"], x_light, x_full))
+    values.update(fit_rest(x, x_current - balance - (lag_sweep - x) / values["r_lag"], x_light, x_full,
+                           vdd - gate))
     data = table(folder / "gate_admittance.txt", 9)
     omega = 2 * math.pi * data[:, 0]
     at = numpy.argmin(numpy.abs(data[:, 0] - GATE_FREQUENCY))

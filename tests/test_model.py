@@ -120,6 +120,40 @@ def test_first_stage_without_plateau_fails():
         model.fit_first_stage(*first_stage_sweep(span=0.05))
 
 
+# CURRENT INTO X AT BALANCE
+
+def rest_sweep():
+    x = numpy.arange(0.25, 0.8, 2e-3)
+    return x, model.rest_current(x, 0.43, 30e-9, 0.12, -80e-9), numpy.full_like(x, 0.5)
+
+
+def test_rest_known_answer():
+    x, current, headroom = rest_sweep()
+    values = model.fit_rest(x, current, 0.43, 0.52, headroom)
+    assert values["i_rest"] == pytest.approx(30e-9, rel=1e-3)
+    assert values["v_rest"] == pytest.approx(0.12, rel=1e-3)
+    assert values["i_rest_offset"] == pytest.approx(-80e-9, rel=1e-3)
+
+
+def test_rest_leaves_out_points_where_gate_reached_vin():
+    x, current, headroom = rest_sweep()
+    pinned = x < 0.37
+    current[pinned] += 40e-9
+    headroom[pinned] = 1e-3
+    assert model.fit_rest(x, current, 0.43, 0.52, headroom)["v_rest"] == pytest.approx(0.12, rel=1e-3)
+    with pytest.raises(model.FitError):
+        model.fit_rest(x, current, 0.43, 0.52, numpy.full_like(x, 0.5))
+
+
+def test_rest_with_garbled_or_unpaired_input_fails():
+    x, current, headroom = rest_sweep()
+    with pytest.raises(model.FitError):
+        model.fit_rest(x, current, 0.43, 0.52, headroom[:-1])
+    current[100] = numpy.nan
+    with pytest.raises(model.FitError):
+        model.fit_rest(x, current, 0.43, 0.52, headroom)
+
+
 # LAG NETWORK
 
 def test_lag_network_is_recovered():

@@ -31,3 +31,20 @@ The worst wake of the six is now 1.85 us against 3.07 us at tt, 5.11 against 5.9
 ## Operating points
 
 The model's operating point with EN high at first gave NaN, because pow() takes its derivative through a logarithm, which has no value at zero. Powers are now written as products, and tanh is clipped beyond an argument of 20. ngspice still reports a singular matrix on its first Newton step for an operating point with EN high and then finds the point by gmin stepping. The model bench's load step starts with EN low and meets no such warning. `make model`, whose loop gain and ripple runs start with EN high, accepts the warning only where the log then reports that stepping completed.
+
+## Refit on the cascoded amplifier
+
+The cascoded first stage, the sink-copy preset and the lag ceiling broke two fits at the model bench: at ss the preset's current was fitted by a cubic only to 21.2% of its largest, and at ff the first stage did not saturate within the sweep. We changed the fits and the equations as follows.
+
+- First stage. At ff the cascoded stage, with its pair at TAIL, still rises by about 5% of its peak slope 0.3 V from balance. FB now runs from 0 V to twice VREF, where both plateaus are flat at every corner, and the tanh fits to 0.9% (tt), 1.0% (ss) and 0.9% (ff) of the tail current. The pair's tail follows the lower gate, so the wider sweep never starves it.
+- Preset. While WAKE is high, the current into the lag node is the feed plus the VBN follower, less the sink copy's diode current, which the switch limits as a harmonic sum. The fit takes out R_lag's current and the floor follower's (in the model's own law), and holds the law within 1.6%, 3.4% and 1.2% of the largest current over 0.25 V either side of its zero (tt, ss, ff). The zero lies at 0.592, 0.636 and 0.547 V, against an X of 0.577, 0.636 and 0.520 V at 1 mA (tt, ss, ff).
+- Ceiling. WAKE in the model is now the detector's trip or the ceiling's, where X passes x_ceiling, read from the operating sweep where WAKE crosses half of VIN. It trips 82, 57 and 115 mV over the 1 mA level of X (tt, ss, ff). The rise is sharper than the 2 mV step of the sweep, so v_ceiling (0.8 to 0.9 mV) is an upper bound, not a measurement. In load_step at ss the transistors' ceiling never trips.
+- Rest current of X. At ff, where GATE reaches VIN 60 mV under the 10 uA level of X, the current into X steps by 20 to 30 nA, which the exponential law does not hold (21.8% of its largest). The law is now fitted where GATE stays 20 mV under VIN. At ss that range starts only 27 mV under the 10 uA level.
+
+| Model bench, extracted core, pass_fet and power_down as schematics | settled step (mV, model / transistors) | 5 us return | 30 us return | worst error |
+|---|---|---|---|---|
+| tt | 28.74 / 29.86 | 42.67 / 45.39 | 27.75 / 28.57 | 6.00% |
+| ss | 32.15 / 34.41 | 40.82 / 43.98 | 31.19 / 35.55 | 12.27% |
+| ff | 25.95 / 27.16 | 41.58 / 44.54 | 25.80 / 26.92 | 6.65% |
+
+All three corners meet the specification's 15%, and tt and ff the 10% budget (tt misses the 5% of the first section with 6.00%). The 30 us return at ss misses it with 12.27%, and gave 12.01% with the rest law fitted over the whole range (model bench, ss, before the GATE limit). In that run's waveforms GATE sits within 10 mV of VIN from 263 us, through the bleed-down after the release, and the model's X climbs out of it faster, 2 mV over the transistors' at 269 us and 12 mV at 281 us. The model's pass gate therefore leaves VIN early: at 285 us GATE is at 0.58 V in the model and 1.04 V in the transistors. The model has no law of its own for X while GATE is at VIN, and that is the part still missing.

@@ -28,7 +28,7 @@ X_LOW = 0.25
 X_HIGH = 0.8
 X_STEP = 2e-3
 # FIRST STAGE SWEEP ABOUT VREF
-# The cascoded stage at ff still rises by 5% of its gain 0.3 V from balance, so FB runs from 0 V to twice VREF.
+# At ff the cascoded stage still rises by 5% of its peak slope 0.3 V from balance, so FB runs from 0 V to 1.2 V.
 FB_SPAN = 0.6
 FB_STEP = 0.5e-3
 # The input's ripple is applied at the ripple row's frequency.

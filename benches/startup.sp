@@ -7,12 +7,19 @@ vloadset loadset 0 dc 0
 * No regulator drives VOUT here, so a resistor ties the fixture's output capacitor down.
 rvout VOUT 0 1k
 
+* AMPLIFIER INPUTS
+* FB sits 20 mV over VREF, well past the pair's offset and short of starving it, so X rests low and no node of
+* the amplifier switches during the run. At balance the open loop lets the offset wind X up until the lag ceiling
+* trips, and the edge of WAKEB kicks IBIAS for about 10 ns, which the 10% band reads as a late start.
+vfeedback feedback 0 0.62
+rfeedback feedback FB 10k
+
 * ENABLE EDGES
 * The bench wires the probe itself, so the reference current needs no probe in the top netlist.
 xpowerdown VIN 0 EN ENO ENB GATE power_down
 xreference VIN 0 ENO ENB IBIAS beta_ref
 vprobe IBIASAMP IBIAS dc 0
-xamplifier VIN 0 VREF VREF GATE IBIASAMP ENO ENB error_amp
+xamplifier VIN 0 VREF FB GATE IBIASAMP ENO ENB error_amp
 
 * INPUT RAMPS
 * EN follows VINRAMP through 1 kOhm, as when it is tied to VIN.
@@ -22,7 +29,7 @@ renramp ramp ENRAMP 1k
 xpowerdownramp VINRAMP 0 ENRAMP ENORAMP ENBRAMP GATERAMP power_down
 xreferenceramp VINRAMP 0 ENORAMP ENBRAMP IBIASRAMP beta_ref
 vproberamp IBIASAMPRAMP IBIASRAMP dc 0
-xamplifierramp VINRAMP 0 VREF VREF GATERAMP IBIASAMPRAMP ENORAMP ENBRAMP error_amp
+xamplifierramp VINRAMP 0 VREF FB GATERAMP IBIASAMPRAMP ENORAMP ENBRAMP error_amp
 
 .control
 save v(ENO) v(VIN) i(vprobe) v(VINRAMP) i(vproberamp)

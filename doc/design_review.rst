@@ -159,6 +159,12 @@ Each row gives the failing case, its severity, the fix and the check that closes
      - None yet. The drawn X net's 41 fF slows the sink's release at the end of the slew. The iq bench reads its window 500 us after the edge. See the note on the no-load wake overshoot.
      - Review case wake_light (tt, ss). Pending item wake_light_overshoot.
      - Open. 38.0 mV at tt and 17.6 mV at ss in wake_light, against 17.2 and 8.0 mV in the previous release.
+   * - C11
+     - The first ``make mismatch`` with the start-up latch missed reference_startup in 15 of 90 samples, each on the 1 ms EN edge with ripple, printing 143 to 626 us. The open-loop amplifier load wound X up to the lag ceiling, and the WAKEB edge kicked IBIAS for about 10 ns.
+     - medium
+     - The startup bench holds FB 20 mV over VREF, so its amplifier load rests. The core current itself never moved. See the note on the startup bench's amplifier load.
+     - Row reference_startup, ``make mismatch`` startup.
+     - Worst start over 30 samples 0.80, 0.89 and 0.74 us at tt, ss and ff.
 
 Range crossings
 ---------------
@@ -174,27 +180,27 @@ Each block's shortest bench ran once at the crossings that the specification's r
      - Reference start
      - Trimmed output
    * - ff, 85 C, 1.5 V in, res low
-     - 2.64 us
-     - 68.7 degrees (f_c 210 kHz)
-     - 0.32 us
+     - 2.86 us
+     - 67.8 degrees (f_c 200 kHz)
+     - 0.72 us
      -
    * - ss, -20 C, 1.5 V in, res low
-     - 4.35 us
-     - 69.1 degrees (f_c 139 kHz)
-     - 0.33 us
-     - 1.193 to 1.200 V, code 6
+     - 3.42 us
+     - 69.1 degrees (f_c 150 kHz)
+     - 0.72 us
+     - 1.198 to 1.202 V, code 7
    * - ff, 85 C, 1.9 V in, res high
-     - 3.41 us
-     - 68.5 degrees (f_c 251 kHz)
-     - 0.36 us
-     - 1.195 to 1.202 V, code 6
+     - 2.19 us
+     - 68.9 degrees (f_c 208 kHz)
+     - 0.83 us
+     - 1.196 to 1.200 V, code 7
 
-Power-down current at ff, 85 C and 1.5 V in is 14.8 nA. No block stopped working or missed a row at a crossing.
+Power-down current at ff, 85 C and 1.5 V in is 15.1 nA. No block stopped working or missed a row at a crossing.
 
 Mismatch
 --------
 
-``make mismatch`` (review/mismatch.toml, outside CI) ran 30 fixed-seed samples at each corner where a row applies, on the extracted core.
+``make mismatch`` (review/mismatch.toml, outside CI) ran 30 fixed-seed samples at each corner where a row applies, on the extracted core. The startup row comes from the rerun of its bench after C11 (``signoff sim review/mismatch.toml startup --corner tt,ss,ff --samples 30``). The sag bench is not in the record, since its three 1 ms runs would take about 5 hours of CPU over 90 samples; its rows run at the corners in CI.
 
 .. list-table::
    :header-rows: 1
@@ -206,53 +212,68 @@ Mismatch
      - ff
    * - Worst undershoot (mV)
      - 80
-     - 47.9
-     - 63.4
-     - 43.2
+     - 54.5
+     - 57.1
+     - 52.4
    * - Worst of six wakes at 1 mA (us)
      - 10
-     - 4.92
-     - 12.9, 6 of 180 wakes over 10 us
-     - 3.51
+     - 1.99
+     - 7.86
+     - 2.29
+   * - Lag error where WAKE falls (mV)
+     - plan 50
+     - -1.7 to 41.7
+     - -9.6 to 19.0
+     - 8.3 to 58.7
    * - Phase margin at 10 uA (degrees)
      - 45
-     - 63.4
-     - 70.4
-     - 59.6
+     - 65.9
+     - 70.0
+     - 62.2
    * - Phase margin at 1 mA (degrees)
      - 45
-     - 60.1
-     - 55.6
-     - 61.4
+     - 59.3
+     - 53.7
+     - 61.1
    * - Crossover at 10 uA (kHz)
      - none
-     - 171 to 309
-     - 84 to 192
-     - 253 to 381
+     - 133 to 270
+     - 75 to 192
+     - 191 to 323
    * - Crossover at 1 mA (kHz)
      - none
-     - 957 to 1254
-     - 885 to 1259
-     - 1001 to 1237
-   * - Worst ripple rejection (dB)
+     - 915 to 1133
+     - 976 to 1230
+     - 882 to 1061
+   * - Worst ripple rejection at 10 kHz (dB)
      - 36
-     - 39.3
-     - 30.3, 4 of 30 under 36
-     - 40.2
+     - 54.5
+     - 48.2
+     - 53.7
+   * - Worst ripple rejection at 1 MHz (dB)
+     - plan 30
+     - 27.2
+     - 31.0
+     - 26.1
+   * - Worst reference start (us)
+     - 2
+     - 0.80
+     - 0.89
+     - 0.74
    * - Worst quiescent current (uA)
      - 30 at tt
-     - 14.3
-     - 9.8
-     - 19.7
+     - 14.8
+     - 10.6
+     - 20.2
 
-The wake and ripple rows at ss are the misses of C7. Every other row holds in every sample, and the undershoot keeps 21% of margin at its worst sample.
+Every row holds in every sample. The wake and ripple rows at ss, the misses of C7, now keep 21% and 12 dB of margin. The lag error passes the plan's 50 mV in some draws at ff, where the wake still takes at most 2.29 us, and the rejection at 1 MHz misses the plan's 30 dB at tt and ff. Both stay in signoff/pending.
 
 Open points
 -----------
 
-- The first wake at ss, 1 mA, takes 5.97 us, so the 4 us stretch row is missed there. The lag preset sits between the light-load and full-load lag levels, and the rest of the error decays with the lag time constant.
-- The floor follower changes the worst corner undershoot by 14 mV. Its planted fault is caught only by the 8-sample row at ss.
-- The model's wake time is within 40% of the transistors', and its ripple rejection holds only below about 30 kHz (see the note on the model and the datasheet).
-- Under mismatch the wake and the ripple rejection miss at ss (C7).
+- A wake at no load or at 10 uA overshoots more than in the previous release (C10), so the output stands over 1.236 V for about 7 us after a light-load wake at tt.
+- The rejection at 1 MHz is 26.1 to 31.0 dB against the plan's 30 dB. trim_string's drawn VIN wells beside FB carry most of it (see the note on supply rejection of the extracted core).
+- The floor follower's planted fault is caught with 1.1 mV to spare (81.1 mV against 80 mV), since the lag ceiling now also presets the lag node on a large return step.
+- The model's wake time is only roughly right, and its ripple paths hold only below about 30 kHz (see the note on the model and the datasheet).
 - The pass-to-replica ratio is 29 to 43 rather than 40 (see the note on the pass ratio).
-- The reference starts from a capacitive kick on the enable edge or the supply ramp. Should the core stop while both stay high, nothing restarts it until EN toggles.
+- R11 and R12 close when pass_fet, power_down and the top cell are drawn.

@@ -1,5 +1,4 @@
 import argparse
-import csv
 import math
 import os
 import re
@@ -43,7 +42,6 @@ TRIMMED_PER_SAMPLE = sum(1 for step in trim.SEQUENCE if step[3])
 BAND = (1.182, 1.218)
 DRAWN = ("error_amp", "beta_ref", "trim_string")
 # The column is schematic while pass_fet and power_down have no layout, even with the drawn core extracted.
-NETLIST_LABELS = ("schematic", "configured", "layout")
 
 # bench, extra parameters, vectors written out, edits (pattern, replacement), each matching once
 RUNS = {
@@ -127,6 +125,20 @@ def printed(log, names):
     return values
 
 
+def printed_values(log, name):
+    """Every value printed under one name, in order. A garbled value fails."""
+    values = []
+    for line in log.splitlines():
+        head = re.match(r"^\s*(\w+)\s*=\s*(.*?)\s*$", line)
+        if not head or head[1] != name:
+            continue
+        try:
+            values.append(float(head[2]))
+        except ValueError:
+            raise ValueError(f"figure {name} is garbled: {line!r}") from None
+    return values
+
+
 def release(time, vout, edge, stop, window=SETTLED_WINDOW, fraction=BAND_FRACTION, absolute=BAND_ABSOLUTE):
     """Overshoot after a load release and the time to stay within each band of the settled level.
 
@@ -171,44 +183,25 @@ def release(time, vout, edge, stop, window=SETTLED_WINDOW, fraction=BAND_FRACTIO
     return figures
 
 
-def read_trim_values(path, corners=TRIM_CORNERS, samples=TRIM_SAMPLES, trimmed=TRIMMED_PER_SAMPLE):
-    """Untrimmed and trimmed outputs by corner and sample from the values file of a signoff sim run."""
-    wanted = {"output_untrimmed": "untrimmed", "output_trimmed": "trimmed"}
-    with open(path, newline="") as handle:
-        rows = list(csv.reader(handle))
-    if not rows or rows[0] != ["row", "where", "value", "unit", "netlist"]:
-        raise ValueError(f"{path} does not begin with the header row,where,value,unit,netlist")
-    found = {(corner, sample): {"untrimmed": [], "trimmed": []}
-             for corner in corners for sample in range(1, samples + 1)}
-    for number, fields in enumerate(rows[1:], 2):
-        if len(fields) != 5:
-            raise ValueError(f"{path} line {number} has {len(fields)} fields: {fields}")
-        row, where, value, unit, view = fields
-        if row not in wanted:
-            continue
-        place = re.fullmatch(r"(\w+) sample (\d+)", where)
-        if not place:
-            raise ValueError(f"{path} line {number}: {where!r} is not CORNER sample N")
-        key = (place[1], int(place[2]))
-        if key not in found:
-            raise ValueError(f"{path} line {number}: {where!r} was not asked for")
-        if unit != "V":
-            raise ValueError(f"{path} line {number}: unit {unit!r}, not V")
-        if view not in NETLIST_LABELS:
-            raise ValueError(f"{path} line {number}: netlist {view!r} is none of {', '.join(NETLIST_LABELS)}")
-        try:
-            volts = float(value)
-        except ValueError:
-            raise ValueError(f"{path} line {number}: value {value!r} is not a number") from None
-        if not math.isfinite(volts):
-            raise ValueError(f"{path} line {number}: value {value!r} is not a number")
-        found[key][wanted[row]].append(volts)
-    for (corner, sample), outputs in found.items():
-        if len(outputs["untrimmed"]) != 1 or len(outputs["trimmed"]) != trimmed:
-            raise ValueError(f"{path}: {corner} sample {sample} has {len(outputs['untrimmed'])} untrimmed and "
-                             f"{len(outputs['trimmed'])} trimmed values, not 1 and {trimmed}")
-    return {corner: [(found[corner, sample]["untrimmed"][0], found[corner, sample]["trimmed"])
-                     for sample in range(1, samples + 1)] for corner in corners}
+def read_trim_logs(folder, corners=TRIM_CORNERS, samples=TRIM_SAMPLES, trimmed=TRIMMED_PER_SAMPLE):
+    """Untrimmed and trimmed outputs by corner and sample, from the trim command's log of each run. signoff's values
+    file keeps one copy of equal values within a sample, which the trim often prints now that line regulation is
+    under a microvolt, so the logs are read instead."""
+    outputs = {}
+    for corner in corners:
+        outputs[corner] = []
+        for sample in range(1, samples + 1):
+            path = Path(folder) / f"{corner}_sample_{sample}" / "command.log"
+            log = path.read_text()
+            untrimmed = printed_values(log, "vout_untrimmed")
+            values = printed_values(log, "vout_trimmed")
+            if len(untrimmed) != 1 or len(values) != trimmed:
+                raise ValueError(f"{path} prints {len(untrimmed)} untrimmed and {len(values)} trimmed outputs, "
+                                 f"not 1 and {trimmed}")
+            if not all(math.isfinite(value) and value > 0 for value in untrimmed + values):
+                raise ValueError(f"{path} prints an output that is not a positive number")
+            outputs[corner].append((untrimmed[0], values))
+    return outputs
 
 
 def check_extracted(folder, corners=TRIM_CORNERS, samples=TRIM_SAMPLES, cells=DRAWN):
@@ -233,7 +226,7 @@ def run_trim(work, jobs, extracted):
     (work / "trim.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise RuntimeError(f"{' '.join(command)} exited with {done.returncode}, see {work / 'trim.log'}")
-    outputs = read_trim_values(out / "spec" / "values.csv")
+    outputs = read_trim_logs(out / "spec" / "trim")
     if extracted:
         check_extracted(out / "spec" / "trim")
     return outputs

@@ -141,35 +141,23 @@ def test_edit_that_misses_or_repeats_fails(pattern):
         plots.edit("tran 10n 320u\n.endc\n.end\n", [(pattern, "")])
 
 
-# TRIM VALUES
+# TRIM LOGS
 
-def test_trim_values_are_read():
-    outputs = plots.read_trim_values(CASES / "trim_values.csv", corners=("tt", "ss"), samples=2, trimmed=2)
-    assert list(outputs) == ["tt", "ss"]
-    assert outputs["tt"] == [(1.205749, [1.196637, 1.202205]), (1.186773, [1.199414, 1.203058])]
-    assert outputs["ss"] == [(1.185215, [1.193, 1.201]), (1.231737, [1.190942, 1.204097])]
+def test_trim_logs_are_read():
+    outputs = plots.read_trim_logs(CASES / "trim_runs", corners=("tt",), samples=2, trimmed=3)
+    assert outputs["tt"] == [(1.205749, [1.196637, 1.196637, 1.202205]), (1.186773, [1.203058, 1.199414, 1.201])]
 
 
-@pytest.mark.parametrize("corners, samples, trimmed", [
-    (("tt", "ss", "ff"), 2, 2),
-    (("tt", "ss"), 3, 2),
-    (("tt", "ss"), 2, 3),
-])
+@pytest.mark.parametrize("corners, samples, trimmed", [(("tt", "ss"), 2, 3), (("tt",), 3, 3), (("tt",), 2, 2),
+                                                       (("tt",), 2, 4)])
 def test_missing_corner_sample_or_value_fails(corners, samples, trimmed):
+    with pytest.raises((ValueError, FileNotFoundError)):
+        plots.read_trim_logs(CASES / "trim_runs", corners=corners, samples=samples, trimmed=trimmed)
+
+
+def test_garbled_trim_log_fails():
     with pytest.raises(ValueError):
-        plots.read_trim_values(CASES / "trim_values.csv", corners=corners, samples=samples, trimmed=trimmed)
-
-
-@pytest.mark.parametrize("case", ["garbled", "header", "unit", "short", "repeated", "extra", "netlist", "fields",
-                                  "where"])
-def test_bad_trim_values_fail(case):
-    with pytest.raises(ValueError):
-        plots.read_trim_values(CASES / f"trim_values_{case}.csv", corners=("tt", "ss"), samples=2, trimmed=2)
-
-
-def test_missing_trim_values_fail():
-    with pytest.raises(FileNotFoundError):
-        plots.read_trim_values(CASES / "trim_values_absent.csv")
+        plots.read_trim_logs(CASES / "trim_runs_garbled", corners=("tt",), samples=1, trimmed=3)
 
 
 def test_extracted_runs_pass():

@@ -38,40 +38,55 @@ Typical is the tt corner (1.8 V, 27 C). Minimum and maximum cover the tt, ss and
 
 | Parameter | Condition | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| Output at code 8 | 10 uA and 1 mA, 30 mV ripple on VIN | 1.203 | 1.207 to 1.210 | 1.211 | V | signoff, system |
-| Output after trim | 1.5 to 1.9 V, 10 uA and 1 mA, corner temperature | 1.191 | 1.194 to 1.204 | 1.204 | V | signoff, trim, 30 samples a corner |
-| Output before trim | code 8, 27 C, 1.8 V, 100 uA | 1.185 | 1.187 to 1.232 | 1.232 | V | signoff, trim, 30 samples a corner |
-| Line regulation | 1.5 to 1.9 V, 10 us edges, at 1 mA and at 10 uA | | 3.1, 2.6 | | mV | make plots, line_step, tt only |
-| Wake-up to 1% at 1 mA | worst of six wakes, from power-down and after sleeps of 1 to 10 us | 0.46 | 3.07 | 12.9 (ss, missed) | us | signoff and make mismatch, wakeup |
-| Undershoot, 10 uA to 1 mA | worst of three steps | 20.4 | 40.9 | 63.4 (ss) | mV | signoff and make mismatch, load_step |
-| Release overshoot, 1 mA to 10 uA | first release | | 24.2 | | mV | make plots, release, tt only |
-| Release recovery to 1% | first release, 300 us at 10 uA after it | | 9.3 | | us | make plots, release, tt only |
-| Crossover at 10 uA | | 84 | 214 | 381 | kHz | signoff and make mismatch, loop_gain |
-| Crossover at 1 mA | | 885 | 1111 | 1259 | kHz | signoff and make mismatch, loop_gain |
-| Phase margin at 10 uA and 1 mA | | 55.6 (ss, 1 mA) | 69.5, 62.6 | 75.1 (ss, 10 uA) | degrees | signoff and make mismatch, loop_gain |
-| Ripple rejection | 10 kHz, 1.5 V, 1 mA | 30.3 (ss, missed) | 40.9 | 42.8 | dB | signoff and make mismatch, psrr |
-| Quiescent current | no load | 6.9 (ss) | 12.4 | 19.7 (ff) | uA | signoff (tt) and make mismatch, iq |
-| Power-down current | EN low | 0.24 (ss) | 0.40 | 16.1 (ff, 85 C) | nA | signoff (ff) and `signoff sim` at tt and ss, ipd |
-| Reference start | after EN, and after a 100 us VIN ramp | 0.30 | 0.33 | 0.39 | us | signoff, startup |
-| Model against transistors, undershoot | worst of three steps | 4.7 (tt) | | 13.9 (ss) | % | signoff, model |
+| Output at code 8 | 10 uA and 1 mA, 30 mV ripple on VIN | 1.201 | 1.202 to 1.206 | 1.206 | V | signoff, system |
+| Output after trim | 1.5 to 1.9 V, 10 uA and 1 mA, corner temperature | 1.190 | 1.195 to 1.204 | 1.205 | V | signoff, trim, 30 samples a corner |
+| Output before trim | code 8, 27 C, 1.8 V, 100 uA | 1.190 | 1.190 to 1.223 | 1.223 | V | signoff, trim, 30 samples a corner |
+| Line regulation | 1.5 to 1.9 V, 10 us edges, at 1 mA and at 10 uA | | 0.21, 0.06 | | mV | make plots, line_step, tt only |
+| Wake-up to 1% at 1 mA | worst of six wakes, from power-down and after sleeps of 1 to 10 us | 0.54 | 1.89 | 7.86 (ss) | us | signoff and make mismatch, wakeup |
+| Lag error where WAKE falls | every wake | -9.6 | 11.7 to 29.6 | 58.7 (ff) | mV | signoff and make mismatch, wakeup |
+| Undershoot, 10 uA to 1 mA | worst of three steps | 23.2 | 45.4 | 57.1 (ss) | mV | signoff and make mismatch, load_step |
+| Release overshoot, 1 mA to 10 uA | first release | | 26.2 | | mV | make plots, release, tt only |
+| Release recovery to 1% | first release, 300 us at 10 uA after it | | 11.2 | | us | make plots, release, tt only |
+| Crossover at 10 uA | | 75 | 194 | 323 | kHz | signoff and make mismatch, loop_gain |
+| Crossover at 1 mA | | 882 | 1028 | 1230 | kHz | signoff and make mismatch, loop_gain |
+| Phase margin at 10 uA and 1 mA | | 53.7 (ss, 1 mA) | 68.7, 61.1 | 74.5 (ss, 10 uA) | degrees | signoff and make mismatch, loop_gain |
+| Ripple rejection | 10 kHz, 1.5 V, 1 mA | 48.2 (ss) | 56.6 | 58.9 | dB | signoff and make mismatch, psrr |
+| Ripple rejection | 1 MHz, 1.5 V, 1 mA | 26.1 (ff) | 27.8 | 34.7 | dB | signoff and make mismatch, psrr |
+| Overshoot after an input sag to 1.2 V | 1 mA and 10 uA, return at 60 mV/us, ripple on | 1.1 | 1.1, 15.0 | 31.5 (ss, 10 uA) | mV | signoff, sag |
+| Power-on overshoot | 1 ms VIN ramp, EN tied to VIN, 1 mA | 0.07 | 0.66 | 2.8 (ff) | mV | signoff, sag |
+| Wake peak at no load | first wake | | 1.244 | | V | `signoff sim` of iq with waveforms, tt only |
+| Quiescent current | no load | 7.9 (ss) | 13.05 | 20.2 (ff) | uA | `signoff sim` iq (tt) and make mismatch, iq |
+| Power-down current | EN low | | | 16.3 (ff, 85 C) | nA | signoff, ipd |
+| Reference start | EN edges of 10 ns, 100 us and 1 ms, VIN ramps of 100 us and 1 ms | 0 | 0.75 | 0.89 (ss) | us | signoff and make mismatch, startup |
+| Reference current | into the amplifier's bias diode | 0.328 (ss) | 0.485 | 0.738 (ff) | uA | signoff/beta_ref.toml and make mismatch, startup |
+| Reference supply sensitivity | 1.5 to 1.9 V | | 2.07 | 2.20 (ff) | %/V | signoff/beta_ref.toml, bias |
+| Model against transistors, undershoot | worst of three steps | 6.0 (tt) | | 12.3 (ss) | % | signoff, model |
 
-The specification sets the quiescent current at tt only (12.4 uA against 30, stretch 15) and the power-down current at ff only (16.1 nA against 200). The other corners of those two rows come from `signoff sim` of the iq and ipd benches.
+The specification sets the quiescent current at tt only (13.05 uA against 30, stretch 15) and the power-down current at ff only (16.3 nA against 200). The other corners of the quiescent current come from the 30 samples of `make mismatch`.
 
-Under mismatch two rows miss at ss. 6 of the 180 wakes at ss took longer than 10 us, the worst 12.9 us, and 4 of the 30 samples rejected the ripple by less than 36 dB, the worst 30.3 dB. The samples that miss are largely the same for both rows. Both stay open in signoff/pending, and the design note on the lag capacitor records what was tried. The wake row's stretch of 4 us at ss is missed at the corner too (5.97 us): the slew ends 1.4% under the final output and the rest settles with the lag time constant (see the design note on divider compensation).
+Every row holds in all 30 mismatch samples at every corner (`make mismatch`, extracted core; the reference start from the rerun of its bench described in the design note on the startup bench's amplifier load). The wake at ss keeps 21% of margin at its worst sample and the ripple rejection 12 dB. The sag bench runs at the corners only. The wake row's stretch of 4 us at ss is met at the corner (3.92 us) but not in every sample (7.86 us at worst). A VIN ramp has the reference running before VIN reaches 1.5 V, by 0.84 to 0.95 V in, so its start prints 0.
 
-The spread before trim has a sigma of about 10 mV at the output (9.6 to 10.3 mV over the corners). Most of it is the offset of the input pair, whose pfet_01v8_lvt devices have a threshold mismatch coefficient of 10.9 mV um. The trim leaves at most 0.76% of error over supply, load and temperature, against the 1.5% of the specification.
+The spread before trim has a sigma of 8.4 to 8.6 mV at the output over the corners. Most of it is the offset of the input pair, whose pfet_01v8_lvt devices have a threshold mismatch coefficient of 10.9 mV um. The trim leaves at most 0.86% of error over supply, load and temperature, against the 1.5% of the specification.
+
+A wake at no load or at 10 uA overshoots more than a wake at 1 mA: at tt the output peaks at 1.244 V with no load and at 1.2436 V at 10 uA (make review, wake_light), and the small load bleeds the overshoot slowly. The drawn amplifier's X net slows the sink's release at the end of the slew. This stays open in signoff/pending (see the design note on the no-load wake overshoot).
+
+## Supply rejection
+
+The first stage's cascoded mirrors and the stiff reference leave the loop to set the rejection up to about 30 kHz. Above that the loop gain falls, and from 100 kHz to 1 MHz the rejection is set by wiring capacitance from VIN into FB, mostly trim_string's drawn n-wells beside FB, so it reaches only 26.1 to 31.0 dB at 1 MHz against the plan's 30 dB (see the design note on supply rejection of the extracted core). The plot shows the extracted core at each corner beside the Verilog-A model (`make model`, stringtrim/model_record.py). The model agrees within 4 dB up to 10 kHz and reads high above it, because its ripple currents are fitted at 10 kHz.
+
+![Ripple rejection](plots/ripple_rejection.png)
 
 ## Load step and release
 
 The load_step bench steps 10 uA to 1 mA from a settled 10 uA, and again 5 us and 30 us after a release. The step 5 us after a release is the worst at every corner, because the output is still bleeding its release overshoot down through 10 uA when the load returns.
 
-After a release to 10 uA the output overshoots by 24.2 mV at tt. Only the 10 uA load and the string's 1 uA discharge the 10 nF, so the output falls at about 1.1 mV/us, dips to 1.2045 V at 26 us and settles at 1.2103 V. It stays within 1% of that level from 9.3 us after the release, and within 10 mV from 11.2 us. These figures come from `make plots`, which runs a copy of load_step held at 10 uA for 300 us after its first release, at tt on the extracted core.
+After a release to 10 uA the output overshoots by 26.2 mV at tt. Only the 10 uA load and the string's 1 uA discharge the 10 nF, so the output falls at about 1.1 mV/us. It stays within 1% of its settled level from 11.2 us after the release, and within 10 mV from 13.1 us. These figures come from `make plots`, which runs a copy of load_step held at 10 uA for 300 us after its first release, at tt on the extracted core.
 
 ![Release](plots/release.png)
 
 ## Line step
 
-The input steps between 1.5 and 1.9 V with 10 us edges, at 1 mA and then at 10 uA (`make plots`, benches/line_step.sp, tt, extracted core). The settled output moves by 3.1 mV at 1 mA and 2.6 mV at 10 uA over the 0.4 V step, about 0.26% and 0.22% of 1.2 V. Each edge first moves the output the wrong way by 1.0 to 1.8 mV before the loop follows, and the largest excursion from the level before an edge is 3.7 mV.
+The input steps between 1.5 and 1.9 V with 10 us edges, at 1 mA and then at 10 uA (`make plots`, benches/line_step.sp, tt, extracted core). The settled output moves by 0.21 mV at 1 mA and 0.06 mV at 10 uA over the 0.4 V step, under 0.02% of 1.2 V, against 3.1 and 2.6 mV before the first stage was cascoded. Each edge moves the output by at most 1.5 mV before the loop follows.
 
 ![Line step](plots/line_step.png)
 
@@ -87,18 +102,13 @@ The Verilog-A model (model/stringtrim_ldo.va, compiled by OpenVAF) carries the l
 
 | Corner | Undershoot, model (mV) | Undershoot, transistors (mV) | Worst error (%) | Worst wake, model (us) | Worst wake, transistors (us) | Margin at 10 uA, model and transistors (degrees) | Margin at 1 mA, model and transistors (degrees) |
 |---|---|---|---|---|---|---|---|
-| tt | 26.7, 39.0, 26.4 | 27.3, 40.9, 26.8 | 4.7 | 1.85 | 3.07 | 72.5, 69.4 | 63.7, 62.6 |
-| ss | 33.5, 42.2, 33.6 | 35.6, 45.1, 39.0 | 13.9 | 5.11 | 5.97 | 76.2, 73.8 | 61.2, 61.0 |
-| ff | 23.0, 35.7, 22.9 | 23.6, 37.8, 23.5 | 5.5 | 2.33 | 1.79 | 69.0, 65.6 | 65.1, 63.3 |
+| tt | 28.7, 42.7, 27.8 | 29.9, 45.4, 28.6 | 6.0 | 2.05 | 1.89 | 71.6, 68.7 | 62.7, 61.1 |
+| ss | 32.2, 40.8, 31.2 | 34.4, 44.0, 35.5 | 12.3 | 5.00 | 3.92 | 76.2, 73.5 | 58.1, 56.9 |
+| ff | 26.0, 41.6, 25.8 | 27.2, 44.5, 26.9 | 6.7 | 2.37 | 2.13 | 68.7, 65.4 | 64.6, 62.8 |
 
-The undershoots are those of the three steps of load_step, from the model bench. The wake and the margins come from `make model`, which runs the transistors' wakeup and loop_gain benches through `signoff sim` on the extracted core beside the model. The model meets the specification's 15% at every corner. It misses the plan's 10% at ss on the step 30 us after a release, which the design note on the model explains, and that budget stays in signoff/pending. The phase margins agree within 4 degrees. The wake, a large-signal sequence of the reference start, the detector, the preset and the sink limit, agrees only roughly: the worst of six wakes is 40% short of the transistors' at tt, 14% short at ss and 30% long at ff. We read the shape of a wake from the model, not its time to 1%.
+The undershoots are those of the three steps of load_step, from the model bench. The wake and the margins come from `make model`, which runs the transistors' wakeup and loop_gain benches through `signoff sim` on the extracted core beside the model. The model meets the specification's 15% at every corner. It misses the plan's 10% at ss on the step 30 us after a release (12.3%), which the design note on the model explains, and that budget stays in signoff/pending. The phase margins agree within 3.3 degrees. The wake, a large-signal sequence of the reference start, the detector, the ceiling, the preset and the sink limit, agrees only roughly: the worst of six wakes is 8% long at tt, 28% long at ss and 11% long at ff. We read the shape of a wake from the model, not its time to 1%.
 
-The model carries two records that are too long for CI. Both are plots from the model alone, at the parameters fitted at each corner.
-
-- Ripple rejection from 100 Hz to 1 MHz at 1.5 V in and 1 mA. At tt the same sweep on the extracted core agrees within 1.2 dB up to 30 kHz. Above that the transistors' rejection falls to 31.5 dB at 100 kHz and 22.6 dB at 1 MHz, while the model's stays near 38 dB, because the model's ripple currents are fitted at 10 kHz and the paths that couple the input into X and GATE at higher frequencies are not in it. The model's curve stands for the transistors only below about 30 kHz.
-- A duty cycle of 1 ms at tt: EN high for 100 us in every 250 us, with 1 mA drawn while awake. The input current shows the wake ramp, the 1 mA load and the idle, and the output between wakes falls slowly through the string and the 10 nF. The first wake from a long power-down settles in 1.9 us and each later wake, from an output that fell only 15 mV during the 150 us sleep, in 0.3 us (model, tt).
-
-![Ripple rejection, model](plots/model_ripple.png)
+The model carries two records that are too long for CI: the ripple rejection from 100 Hz to 10 MHz beside the extracted core (in the section on supply rejection), and a duty cycle of 1 ms at tt, EN high for 100 us in every 250 us with 1 mA drawn while awake. The input current shows the wake ramp, the 1 mA load and the idle, and the output between wakes falls slowly through the string and the 10 nF. The first wake from a long power-down settles in 2.07 us and each later wake in 0.50 us (model, tt).
 
 ![Duty cycle, model](plots/model_duty_cycle.png)
 
@@ -108,8 +118,8 @@ The three core cells are drawn by short gdstk scripts in layout/ from the kit's 
 
 | Cell | Size (um) | Area (um2) | Matching | Own row (worst, extracted) |
 |---|---|---|---|---|
-| error_amp | 137 by 121 | 16810 | input pair in two rows, ABBA over BAAB with a VIN dummy at each end | wake sink at least 125 uA: 137.3 uA at ss |
-| beta_ref | 66 by 25 | 1682 | the K = 4 units around xn1, interdigitated mirror | bias current 0.32 to 0.74 uA: 0.359 uA at ss |
+| error_amp | 169 by 142 | 24105 | input pair in two rows, ABBA over BAAB in its own well at TAIL with a TAIL dummy at each end, each mirror beside its cascode | wake sink at least 125 uA: 138.1 uA at ss |
+| beta_ref | 74 by 72 | 5329 | the K = 4 units around xn1, interdigitated mirror | bias current 0.32 to 0.74 uA: 0.376 uA at ss; supply sensitivity at most 5%/V: 2.20%/V at ff |
 | trim_string | 68 by 95 | 6495 | R_top and R_bot units alternating, a dummy at each end | tap error within 0.1%: 0.018% at ff |
 
 The lag capacitor, six 30 um MIM units with LAG on the top plate, takes almost half of error_amp. pass_fet and power_down stay schematic in this release.

@@ -50,13 +50,13 @@ Each row gives the failing case, its severity, the fix and the check that closes
      - medium
      - The model carries the class-AB law, sink and source tied to the idle current at balance and fitted at the idle and at the 1 mA sink, with its output conductance at GATE.
      - Row model_agreement (model bench, three load steps on the model and on the transistors) at every corner. ``make model`` for the wake and the phase margin.
-     - Worst error 4.7%, 13.9% and 5.5% at tt, ss and ff, against 15%. The plan's 10% at ss is missed on the step 30 us after a release and stays in signoff/pending. Margins agree within 4 degrees, and the worst wake within 40%. See the note on the model.
+     - Worst error 6.0%, 12.3% and 6.7% at tt, ss and ff, against 15%, refitted for the new preset, the ceiling and the cascoded first stage. The plan's 10% at ss is missed on the step 30 us after a release and stays in signoff/pending. Margins agree within 3.3 degrees, and the worst wake within 28%. See the note on the model.
    * - R7
      - Once error_amp is drawn, signoff simulates its extracted netlist, so a fault that patches only cells/error_amp.spice would change nothing there.
      - high
      - layout/error_amp.py takes each device's nets from cells/error_amp.spice, so a schematic patch reaches the drawn amplifier when the fault's build runs ``make gds``. The beta_ref and trim_string scripts draw their wiring by hand, so a fault there, like a slip in the drawing itself, patches the layout script.
      - Faults check of signoff/stringtrim_ldo.toml and signoff/error_amp.toml. ``make gds`` rather than ``make layout``, which would run the whole sign-off inside the fault's copy.
-     - lag_hold_enables_swapped is caught by phase_margin (-11.5 to 0.4 degrees over the corners and loads). pair_dummy_gate_on_inn, a layout fault, is caught by lvs; it now draws a dummy of the pair's own well at TAIL with its gate on INN. lag_floor_on_vr is caught by undershoot_mismatch (81.1 mV at ss, against 57.1 mV without it), a narrower margin than the 89.9 mV of the previous release, because the lag ceiling now also presets the lag node on a large return step. replica_four_units patches pass_fet, a schematic, and is caught by wakeup, whose run at ss voids because WAKE never falls. With it applied to a copy in the previous release, the model bench fitted a replica ratio of 10.2 to 10.6 instead of 40.
+     - lag_hold_enables_swapped is caught by phase_margin (-11.5 to 0.4 degrees over the corners and loads). pair_dummy_gate_on_inn, a layout fault, is caught by lvs; it now draws a dummy of the pair's own well at TAIL with its gate on INN. lag_floor_on_vr is caught by undershoot_mismatch (81.1 mV at ss, against 57.1 mV without it), a narrower margin than the 89.9 mV of the previous release, because the lag ceiling now also presets the lag node on a large return step. replica_four_units patches pass_fet, a schematic, and is caught by wakeup. With it applied to a copy in the previous release, the model bench fitted a replica ratio of 10.2 to 10.6 instead of 40.
    * - R8
      - A MIM drawn with its bottom plate on LAG fails LVS, since the netlist takes the top plate first.
      - medium

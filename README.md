@@ -38,7 +38,7 @@ All figures come from one run of `signoff run signoff/stringtrim_ldo.toml` on th
 | Quiescent current, no load (uA) | 30, stretch 15 | 13.05 | | |
 | Power-down current (nA) | 200 | | | 16.3 |
 | Reference start after EN edges of 10 ns to 1 ms and input ramps (us) | 2 | 0.75 | 0.84 | 0.69 |
-| Model against transistors, undershoot (%) | 15 | MODEL_TT | MODEL_SS | MODEL_FF |
+| Model against transistors, undershoot (%) | 15 | 6.0 | 12.3 | 6.7 |
 
 Each drawn cell also has a configuration of kind analog (signoff/error_amp.toml, signoff/beta_ref.toml, signoff/trim_string.toml) with zero DRC errors, an LVS match and rows of the project's own on that cell alone, with its next stage as load.
 

@@ -56,7 +56,7 @@ Each row gives the failing case, its severity, the fix and the check that closes
      - high
      - layout/error_amp.py takes each device's nets from cells/error_amp.spice, so a schematic patch reaches the drawn amplifier when the fault's build runs ``make gds``. The beta_ref and trim_string scripts draw their wiring by hand, so a fault there, like a slip in the drawing itself, patches the layout script.
      - Faults check of signoff/stringtrim_ldo.toml and signoff/error_amp.toml. ``make gds`` rather than ``make layout``, which would run the whole sign-off inside the fault's copy.
-     - lag_hold_enables_swapped is caught by phase_margin (-11.5 to 0.4 degrees over the corners and loads). pair_dummy_gate_on_inn, a layout fault, is caught by lvs; it now draws a dummy of the pair's own well at TAIL with its gate on INN. lag_floor_on_vr is caught by undershoot_mismatch (81.1 mV at ss, against 57.1 mV without it), a narrower margin than the 89.9 mV of the previous release, because the lag ceiling now also presets the lag node on a large return step. replica_four_units patches pass_fet, a schematic, and is caught by wakeup. With it applied to a copy in the previous release, the model bench fitted a replica ratio of 10.2 to 10.6 instead of 40.
+     - lag_hold_enables_swapped is caught by phase_margin (-11.5 to 0.4 degrees over the corners and loads). pair_dummy_gate_on_inn, a layout fault, is caught by lvs; it now draws a dummy of the pair's own well at TAIL with its gate on INN. lag_floor_on_vr is caught by undershoot_mismatch (81.1 mV at ss, against 57.1 mV without it), a narrower margin than the 89.9 mV of the previous release, because the lag ceiling now also presets the lag node on a large return step. replica_four_units patches pass_fet, a schematic, and is caught by wakeup at tt and ff (worst wakes 10.1 and 12.4 us; 8.37 us at ss). With it applied to a copy in the previous release, the model bench fitted a replica ratio of 10.2 to 10.6 instead of 40.
    * - R8
      - A MIM drawn with its bottom plate on LAG fails LVS, since the netlist takes the top plate first.
      - medium

@@ -49,7 +49,7 @@ Each drawn cell also has a configuration of kind analog (signoff/error_amp.toml,
 | beta_ref | bias current's change from 1.5 to 1.9 V in (%/V) | at most 5 | 2.20 at ff |
 | trim_string | tap error from the designed table (%) | at most 0.1 | 0.018 at ff |
 
-The model row compares the Verilog-A model (model/stringtrim_ldo.va), fitted at each corner from block runs on the extracted core, with the transistors on the three steps of load_step. Three planted circuit faults and one layout fault are caught: lag_floor_on_vr by the 8-sample undershoot row, lag_hold_enables_swapped by the phase margin, replica_four_units (which moves the model's fitted replica ratio) by the wake-up row, and pair_dummy_gate_on_inn by the LVS of signoff/error_amp.toml. `make mismatch` ran 30 samples at each corner and every row held in every sample (see the datasheet). signoff/pending holds what stays open: the wake overshoot at no load and 10 uA, the plan's 30 dB of ripple rejection at 1 MHz, and the model budget of the plan where it is missed. The datasheet in doc/ has the ports, the operation, the electrical table and the plots. The design review table sits beside it, and each design failure met so far has a short design note.
+The model row compares the Verilog-A model (model/stringtrim_ldo.va), fitted at each corner from block runs on the extracted core, with the transistors on the three steps of load_step. Three planted circuit faults and one layout fault are caught: lag_floor_on_vr by the 8-sample undershoot row, lag_hold_enables_swapped by the phase margin, replica_four_units (which moves the model's fitted replica ratio) by the wake-up row, and pair_dummy_gate_on_inn by the LVS of signoff/error_amp.toml. `make mismatch` ran 30 samples at each corner and every row held in every sample, the reference start from a rerun of its bench after its amplifier load was changed (see the datasheet and the design note on the startup bench's amplifier load). signoff/pending holds what stays open: the wake overshoot at no load and 10 uA, the plan's 30 dB of ripple rejection at 1 MHz, and the model budget of the plan where it is missed. The datasheet in doc/ has the ports, the operation, the electrical table and the plots. The design review table sits beside it, and each design failure met so far has a short design note.
 
 The specification has no logic, so there is no RTL, no Icarus reset test and no OpenROAD flow in this project. The trim code and the enable are pins.
 

@@ -37,9 +37,9 @@ OWN_WELL = {"TAIL"}
 
 # COLUMNS (met4, left to right over the rows), which also order the tracks in a channel
 # IBIAS carries the input ripple, so INP stands between it and INN, whose source impedance is about 290 kOhm.
-COLUMNS = ["GATE", "LAG", "LAG5", "PRES", "FEED", "WAKE", "WAKEB", "CEIL", "FEEDD", "EN", "ENB", "X", "XC", "P", "SD", "VR", "VBN", "NREF",
-           "NREFC", "VBP", "VQ", "VCP", "VCN", "VCNB", "DETS", "DREF", "DFB", "PMIRC", "PMIRD", "PMIR", "IBIAS", "INP",
-           "INN", "TAIL"]
+COLUMNS = ["GATE", "LAG", "LAG5", "PRES", "FEED", "WAKE", "WAKEB", "CEIL", "FEEDD", "EN", "ENB", "X", "XC", "P", "SD",
+           "VR", "VBN", "NREF", "NREFC", "VBP", "VQ", "VCP", "VCN", "VCNB", "DETS", "DREF", "DFB", "PMIRC", "PMIRD",
+           "PMIR", "IBIAS", "INP", "INN", "TAIL"]
 
 # GATE sees the full gain of the class-AB stage, so each fF from X or P to it costs about 1.7 degrees of margin at
 # 10 uA. Its column stands beside LAG, which the lag capacitor holds still, and its track runs last in a channel with

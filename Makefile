@@ -1,7 +1,7 @@
 CORNER ?= tt
 SEED ?= 7
 CONFIG := signoff/stringtrim_ldo.toml
-DRAWN := error_amp beta_ref trim_string
+DRAWN := error_amp beta_ref trim_string pass_fet power_down
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 JOBS ?= $(shell nproc)
 
@@ -60,14 +60,20 @@ signoff:
 	  signoff run $$config; \
 	done
 
-# The drawn core as GDS in build/layout, from the kit's device generators and the block scripts
+# The drawn macro as GDS in build/layout, from the kit's device generators, the block scripts and the top script,
+# and its LEF from Magic
 gds:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/devices.tcl < /dev/null
 	set -e; for cell in $(DRAWN); do python3 layout/$$cell.py; done
+	python3 layout/stringtrim_ldo.py
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl < /dev/null
+	test -s build/layout/stringtrim_ldo.lef
 
-# DRC, LVS and extraction of each drawn block with its own row, then every row on the extracted core
+# DRC, LVS and extraction of each drawn block and of the macro with their own rows, then every row on the
+# extracted blocks
 layout: gds
 	set -e; for cell in $(DRAWN); do signoff run signoff/$$cell.toml; done
+	signoff run signoff/stringtrim_macro.toml
 	signoff run $(CONFIG)
 
 test: gmid pytest gds signoff

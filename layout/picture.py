@@ -7,10 +7,10 @@ import matplotlib
 matplotlib.use("Agg")
 from matplotlib import pyplot
 from matplotlib.collections import PolyCollection
+from matplotlib.patches import Rectangle
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("error_amp", "beta_ref", "trim_string")
-GAP = 10.0
+CELL = "stringtrim_ldo"
 
 # layer, colour, opacity, in drawing order
 LAYERS = (
@@ -26,28 +26,34 @@ LAYERS = (
 
 
 def main():
-    figure, axis = pyplot.subplots(figsize=(8, 4.5))
-    x = 0.0
-    for name in CELLS:
-        path = ROOT / "build" / "layout" / f"{name}.gds"
-        if not path.exists():
-            print(f"picture: {path} is missing; run make gds first", file=sys.stderr)
-            return 1
-        library = gdstk.read_gds(str(path))
-        top = [cell for cell in library.top_level() if cell.name == name][0]
-        (x0, y0), (x1, y1) = top.bounding_box()
-        for layer, colour, alpha in LAYERS:
-            polygons = top.get_polygons(layer=layer[0], datatype=layer[1])
-            shapes = [polygon.points + (x - x0, -y0) for polygon in polygons]
-            axis.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=alpha))
-        axis.text(x + (x1 - x0) / 2, -4, f"{name}, {x1 - x0:.0f} by {y1 - y0:.0f} um", ha="center", va="top",
-                  fontsize=8)
-        x += x1 - x0 + GAP
+    path = ROOT / "build" / "layout" / f"{CELL}.gds"
+    if not path.exists():
+        print(f"picture: {path} is missing; run make gds first", file=sys.stderr)
+        return 1
+    library = gdstk.read_gds(str(path))
+    top = [cell for cell in library.top_level() if cell.name == CELL][0]
+    (x0, y0), (x1, y1) = top.bounding_box()
+    figure, axis = pyplot.subplots(figsize=(9, 9 * (y1 - y0 + 12) / (x1 - x0)))
+    for layer, colour, alpha in LAYERS:
+        polygons = top.get_polygons(layer=layer[0], datatype=layer[1])
+        axis.add_collection(PolyCollection([polygon.points for polygon in polygons], facecolors=colour,
+                                           edgecolors="none", alpha=alpha))
+
+    # BLOCK OUTLINES AND NAMES
+    for reference in top.references:
+        (bx0, by0), (bx1, by1) = reference.bounding_box()
+        axis.add_patch(Rectangle((bx0, by0), bx1 - bx0, by1 - by0, fill=False, edgecolor="black", linewidth=0.6))
+        axis.text((bx0 + bx1) / 2, (by0 + by1) / 2, f"{reference.cell.name}\n{bx1 - bx0:.0f} by {by1 - by0:.0f} um",
+                  ha="center", va="center", fontsize=7, bbox={"facecolor": "white", "alpha": 0.7, "linewidth": 0})
+    for text in top.labels:
+        axis.text(*text.origin, text.text, fontsize=6, color="#b71c1c", ha="center", va="center")
+
+    axis.set_xlim(x0 - 2, x1 + 2)
+    axis.set_ylim(y0 - 2, y1 + 6)
     axis.set_aspect("equal")
-    axis.autoscale_view()
-    axis.set_ylim(bottom=-14)
     axis.set_xlabel("um")
-    axis.set_title("Drawn core from build/layout, met1 to met4 and devices")
+    axis.set_title(f"stringtrim_ldo as drawn in build/layout, {x1 - x0:.1f} by {y1 - y0:.1f} um, devices and met1 "
+                   "to met4", fontsize=9)
     figure.tight_layout()
     out = ROOT / "doc" / "plots" / "layout.png"
     figure.savefig(out, dpi=90)

@@ -220,14 +220,14 @@ def draw(figures, out):
     figure, axis = pyplot.subplots(figsize=(6, 3.5))
     for corner, colour in zip(CORNERS, ("C0", "C1", "C2")):
         data = figures[corner]["ripple_transistors"]
-        axis.semilogx(data[:, 0], data[:, 1], color=colour, label=f"{corner}, extracted core")
+        axis.semilogx(data[:, 0], data[:, 1], color=colour, label=f"{corner}, extracted blocks")
         data = figures[corner]["ripple"]
         axis.semilogx(data[:, 0], data[:, 1], color=colour, linestyle="--", label=f"{corner}, model")
     axis.axhline(36, color="0.5", linewidth=0.8)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("ripple rejection (dB)")
     axis.legend(fontsize=8)
-    axis.set_title(f"Ripple rejection at {RIPPLE_VIN} V in and 1 mA, extracted core and Verilog-A model", fontsize=10)
+    axis.set_title(f"Ripple rejection at {RIPPLE_VIN} V in and 1 mA, extracted blocks and Verilog-A model", fontsize=10)
     figure.tight_layout()
     figure.savefig(out / "ripple_rejection.png", dpi=80)
 
@@ -268,7 +268,7 @@ def main(argv=None):
             for frequency in RIPPLE_POINTS:
                 print(f"ripple rejection at {frequency:g} Hz, {corner}: model "
                       f"{numpy.interp(frequency, check['ripple'][:, 0], check['ripple'][:, 1]):.1f} dB, extracted "
-                      f"core {numpy.interp(frequency, *check['ripple_transistors'].T):.1f} dB")
+                      f"blocks {numpy.interp(frequency, *check['ripple_transistors'].T):.1f} dB")
         print("\n".join(table_lines(figures, wakes, margins)))
         if arguments.plots:
             draw(figures, arguments.plots)

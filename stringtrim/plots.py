@@ -40,8 +40,7 @@ TRIM_CORNERS = ("tt", "ss", "ff")
 TRIM_SAMPLES = 30
 TRIMMED_PER_SAMPLE = sum(1 for step in trim.SEQUENCE if step[3])
 BAND = (1.182, 1.218)
-DRAWN = ("error_amp", "beta_ref", "trim_string")
-# The column is schematic while pass_fet and power_down have no layout, even with the drawn core extracted.
+DRAWN = ("error_amp", "beta_ref", "trim_string", "pass_fet", "power_down")
 
 # bench, extra parameters, vectors written out, edits (pattern, replacement), each matching once
 RUNS = {
@@ -367,7 +366,7 @@ def main(argv=None):
     parser.add_argument("--extracted", type=Path, help="folder of extracted cell netlists, from signoff extract")
     arguments = parser.parse_args(argv)
     extracted = arguments.extracted.resolve() if arguments.extracted else None
-    view = "extracted core" if extracted else "schematic"
+    view = "extracted blocks" if extracted else "schematic"
     work = ROOT / "build" / "plots"
     work.mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:

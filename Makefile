@@ -1,7 +1,7 @@
 CORNER ?= tt
 SEED ?= 7
 CONFIG := signoff/stringtrim_ldo.toml
-DRAWN := error_amp beta_ref trim_string
+DRAWN := error_amp beta_ref trim_string pass_fet
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 JOBS ?= $(shell nproc)
 

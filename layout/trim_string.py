@@ -16,6 +16,7 @@ SEGMENT_LENGTHS = ["1p58", "1p56", "1p54", "1p52", "1p5", "1p48", "1p46", "1p44"
 STACK = [device(library, f"res_high_po_w0p35_l{length}") for length in SEGMENT_LENGTHS]
 STACK.append(device(library, "res_high_po_w0p69_l1p18"))
 NFET = device(library, "nfet_w0p42_l0p15_gate_bottom")
+TREE_NFET = device(library, "nfet_lvt_w1p68_l0p15_gate_bottom")
 PFET = device(library, "pfet_w0p42_l0p15_gate_top")
 INVERTER_PFET = device(library, "pfet_w0p84_l0p25_gate_top")
 FEEDFORWARD = device(library, "mim_w16p9_l16p9")
@@ -100,7 +101,7 @@ complements = [f"trim{b}b" for b in range(4)]
 trim_x = [-2.0 - TRACK * (3 - b) for b in range(4)]
 inverter_x = [APART * i for i in range(4)]
 column_x = [APART * 4 + SHARED * c for c in range(2 * len(muxes))]
-right_edge = column_x[-1] + size(NFET)[0] / 2
+right_edge = column_x[-1] + size(TREE_NFET)[0] / 2
 link_x = (inverter_x[-1] + column_x[0]) / 2 - 0.4
 
 # Rows and channels, from the bottom: VSS rail, NMOS gates, NMOS row, source-drain channel, PMOS row,
@@ -119,7 +120,7 @@ for i, x in enumerate(inverter_x):
     n_pins.append(mos(NFET, x, y_n, -1))
     p_pins.append(mos(INVERTER_PFET, x, y_p, +1))
 for x in column_x:
-    n_pins.append(mos(NFET, x, y_n, -1))
+    n_pins.append(mos(TREE_NFET, x, y_n, -1))
     p_pins.append(mos(PFET, x, y_p, +1))
 
 # Nets of each line: the source-drain lines of the muxes run from the NMOS pin to the PMOS pin.

@@ -129,7 +129,10 @@ xfourth0p1 third1 trim3b FB VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 
 
 * FEED-FORWARD
 * The shunt MIM sets most of the capacitive ratio, so it tracks over the cap corners where the pair gate moves the other way
-xfeedforward FB VOUT sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9 ; 580 fF, bottom plate on VOUT
+* 19.5 um sets the fast ratio near 0.57 against the string's 0.5, so FB leads VOUT for about 0.4 us after a fast
+* move and the loop lets go before the output arrives. At 16.9 um, with the tap tree fast, a return from a sag to
+* 1.2 V overshot 47 mV at ss.
+xfeedforward FB VOUT sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5 ; 760 fF, bottom plate on VOUT
 * 13.5 um because the drawn FB net and tree carry about 120 fF more than the first estimate. At 15.5 um the extracted
 * divider lagged VOUT by 2.8% during the wake ramp, and a wake at no load overshot by 45 mV.
 xshunt FB VSS sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5 ; 370 fF, plus about 210 fF of pair gate, wire and tree

@@ -21,7 +21,7 @@ ROWS = [
               ["xpmircas", "xpmir", "xpush", "xpushcas", "xoffmir", "xholdp"],
               ["xfp", "xoffp", "xoffvbp", "xtop", "xsource"]]),
     ("pfet", [["dummy", "xref3", "xfb3", "xfb4", "xref4", "dummy"],
-              ["xdetup", "xoffbias", "xcaspdiode", "xceilup", "xceiloff", "xprefeedsw", "xwakeinvp"],
+              ["xdetup", "xoffbias", "xcaspdiode", "xceilup", "xceiloff", "xprefeedsw", "xpresetp", "xwakeinvp"],
               ["xrepp", "xrepfp"]]),
     ("pfet", [["xtail1", "xtail2", "xbias", "xtail3", "xtail4", "xfeedn", "xfeedr", "xfeedrcas", "xcasnfeed",
                "xceilref1", "xceilref2", "xprefeed1", "xprefeed2", "xprefeed3", "xprefeed4"]]),

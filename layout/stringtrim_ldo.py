@@ -16,6 +16,7 @@ RING_GAP = 1.0    # between the VSS and VIN rings
 EDGE = 6.5        # macro edge to the first block
 TRACK = 0.8       # met3 track pitch over error_amp
 WIDE = 0.5        # signal track and column width
+GRID_STEP = 0.05  # search step along a port for a clear escape
 STRAP = 2.0       # VOUT fingers and supply stubs
 
 
@@ -72,18 +73,29 @@ class Block:
 
     def escape(self, port, direction, reach=0.0, width=None):
         """Extends the port's wire straight out of the block to `reach` past its edge, after checking that no other
-        shape of the block on that layer stands within spacing. Returns the end point and the layer."""
+        shape of the block on that layer stands within spacing. The wire leaves from the label, or failing that from
+        the nearest clear point along the port's own metal. Returns the end point and the layer."""
         layer, x, y = self.ports[port]
         half = (width or (0.3 if layer != "met2" else 0.14)) / 2
-        end = {"up": (x, self.y1 + reach), "down": (x, self.y0 - reach),
-               "left": (self.x0 - reach, y), "right": (self.x1 + reach, y)}[direction]
-        path = (min(x, end[0]) - half, min(y, end[1]) - half, max(x, end[0]) + half, max(y, end[1]) + half)
         group = self.own(port)
-        crowded = [b for b in self.metal[layer] if b not in group and touch(b, path, SPACE[layer])]
-        if crowded:
-            raise ValueError(f"{self.name} {port}: no clear {direction} escape on {layer}, {crowded[:3]}")
-        wire(top, layer, [(x, y), end], 2 * half)
-        return end, layer
+        x0, y0, x1, y1 = self.extent(port)
+        across = direction in ("left", "right")
+        low, high = (y0, y1) if across else (x0, x1)
+        here = y if across else x
+        steps = int((high - low) / GRID_STEP)
+        starts = sorted((low + half + k * GRID_STEP for k in range(steps + 1) if low + half + k * GRID_STEP <= high - half),
+                        key=lambda value: abs(value - here))
+        for start in [here] + starts:
+            sx, sy = (x, snap(start)) if across else (snap(start), y)
+            if not any(b[0] <= sx <= b[2] and b[1] <= sy <= b[3] for b in group):
+                continue
+            end = {"up": (sx, self.y1 + reach), "down": (sx, self.y0 - reach),
+                   "left": (self.x0 - reach, sy), "right": (self.x1 + reach, sy)}[direction]
+            path = (min(sx, end[0]) - half, min(sy, end[1]) - half, max(sx, end[0]) + half, max(sy, end[1]) + half)
+            if not any(b not in group and touch(b, path, SPACE[layer]) for b in self.metal[layer]):
+                wire(top, layer, [(sx, sy), end], 2 * half)
+                return end, layer
+        raise ValueError(f"{self.name} {port}: no clear {direction} escape on {layer}")
 
 
 def box(polygon):

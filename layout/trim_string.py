@@ -19,7 +19,7 @@ NFET = device(library, "nfet_w0p42_l0p15_gate_bottom")
 TREE_NFET = device(library, "nfet_lvt_w1p68_l0p15_gate_bottom")
 PFET = device(library, "pfet_w0p42_l0p15_gate_top")
 INVERTER_PFET = device(library, "pfet_w0p84_l0p25_gate_top")
-FEEDFORWARD = device(library, "mim_w16p9_l16p9")
+FEEDFORWARD = device(library, "mim_w19p5_l19p5")
 SHUNT = device(library, "mim_w13p5_l13p5")
 
 # PITCHES (um)

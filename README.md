@@ -59,13 +59,25 @@ The PDK is expected under $PDK_ROOT (sky130A), with ngspice 45, OpenVAF, Magic, 
 
 ```
 make sim CORNER=tt      # the whole regulator at one corner, VOUT at 1 mA and 10 uA
-make layout             # the drawn core, then signoff run on the three cells and the top
-make test               # gm/ID tables, pytest, the drawn core and signoff run on each configuration
+make layout             # the drawn macro, then signoff run on each block, the macro and the main configuration
+make test               # gm/ID tables, pytest, the drawn macro and signoff run on each configuration
 ```
 
 `signoff` is a tool this project needs: it runs the benches at every corner and judges each figure against the specification. Only SIGNOFF PASS, the last line of its output, is signed off. While a row of the specification or a planted fault fails and stands in signoff/pending, the verdict is SIGNOFF OPEN. The project's own items in that list (keys without a colon) are records of misses outside CI and are printed with it.
 
-`make sim` and `make trim SEED=7` run on the extracted core once `make gds` has drawn it. `make trim` trims mismatch draw 7 at tt and prints VOUT before and after. Other targets are `make gds` (the drawn core in build/layout, from the kit's Magic device generators and the scripts in layout/), `make gmid` (gm/ID tables in build/gmid), `make review` and `make mismatch` (the design review cases and the 30-sample mismatch record, outside CI), `make plots` (the datasheet plots and the layout picture in doc/plots, drawn by stringtrim/plots.py and layout/picture.py) and `make model`. `make model` fits the model at tt, ss and ff through the model bench, runs wakeup and loop_gain on the transistors beside it, prints the model against the transistors for undershoot, wake time and phase margin, and draws the ripple rejection from 100 Hz to 10 MHz on the extracted core beside the model, and the model's duty cycle (stringtrim/model_record.py). It takes about 6 minutes on 8 cores.
+`make sim` and `make trim SEED=7` run on the extracted blocks once `make gds` has drawn them. `make trim` trims mismatch draw 7 at tt and prints VOUT before and after. Other targets are `make gds` (the drawn macro and its blocks in build/layout, from the kit's Magic device generators and the scripts in layout/, and the macro's LEF), `make gmid` (gm/ID tables in build/gmid), `make review` and `make mismatch` (the design review cases and the 30-sample mismatch record, outside CI), `make plots` (the datasheet plots and the layout picture in doc/plots, drawn by stringtrim/plots.py and layout/picture.py) and `make model`. `make model` fits the model at tt, ss and ff through the model bench, runs wakeup and loop_gain on the transistors beside it, prints the model against the transistors for undershoot, wake time and phase margin, and draws the ripple rejection from 100 Hz to 10 MHz on the extracted blocks beside the model, and the model's duty cycle (stringtrim/model_record.py). It takes about 6 minutes on 8 cores.
+
+## Views handed over
+
+| View | Where it comes from |
+|---|---|
+| GDS | build/layout/stringtrim_ldo.gds from `make gds`: layout/stringtrim_ldo.py places the five blocks drawn by their own scripts in layout/ |
+| LEF | build/layout/stringtrim_ldo.lef from `make gds`: Magic's `lef write` on the GDS (layout/lef.tcl), every pin at the macro's edge, the rest as obstruction |
+| SPICE netlist | cells/stringtrim_ldo.spice over the five block netlists in cells/, as LVS compares them |
+| Extracted netlist | `signoff extract signoff/stringtrim_macro.toml stringtrim_ldo --to build/extracted`, flat, capacitance only |
+| Verilog-A model | model/stringtrim_ldo.va, compiled by OpenVAF; its parameters are fitted at each corner by the model bench (stringtrim/model.py) |
+
+None of the built views is committed. The datasheet gives the pins, their layers and sides, and the macro's size.
 
 ## Repository
 

@@ -4,7 +4,8 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from tracks import LAYER, ROOT, device, label, place, rect, shapes, snap, via, wire, write  # noqa: E402
+from tracks import (boxes, device, label, place, read_devices, read_netlist, rect, shapes, snap, via,  # noqa: E402
+                    wire, write)
 
 CELL = "error_amp"
 PORTS = ["VIN", "VSS", "INP", "INN", "GATE", "IBIAS", "EN", "ENB"]
@@ -57,40 +58,6 @@ RAIL = 0.4
 STRAP = 1.0
 
 
-def read_devices():
-    """Each device line's cell name and the instance names in its comment."""
-    devices = {}
-    for line in (ROOT / "layout" / f"{CELL}.devices").read_text().splitlines():
-        body, _, note = line.partition("#")
-        if body.strip():
-            devices[body.split()[0]] = note.split()
-    return devices
-
-
-def read_netlist():
-    """Terminal nets of each instance of the subcircuit."""
-    nets, inside = {}, False
-    for line in (ROOT / "cells" / f"{CELL}.spice").read_text().splitlines():
-        words = line.split()
-        if words[:2] == [".subckt", CELL]:
-            inside = True
-        elif words[:1] == [".ends"]:
-            inside = False
-        elif inside and words and words[0].startswith("x"):
-            model = next(k for k, word in enumerate(words) if word.startswith("sky130_fd_pr__"))
-            nets[words[0]] = words[1:model]
-    return nets
-
-
-def boxes(cell, layer):
-    """Bounding boxes of a cell's shapes on one layer, in its own coordinates."""
-    found = []
-    for polygon in cell.get_polygons(layer=LAYER[layer][0], datatype=LAYER[layer][1]):
-        (x0, y0), (x1, y1) = polygon.bounding_box()
-        found.append((x0, y0, x1, y1))
-    return sorted(found)
-
-
 def ring_y(cell):
     """Centre of the bottom edge of the cell's guard ring."""
     ring = min(boxes(cell, "li"), key=lambda box: box[1])
@@ -111,10 +78,10 @@ def order(net):
 library = gdstk.Library()
 top = gdstk.Cell(CELL)
 library.add(top)
-devices = read_devices()
+devices = {name: instances for name, _, _, instances in read_devices(CELL)}
 cell_of = {name: cell for cell, names in devices.items() for name in names if name.startswith("x")}
 cell_of["dummy"] = cell_of[DUMMY]
-nets = read_netlist()
+nets = {name: terminals for name, terminals, _, _ in read_netlist(CELL)[1]}
 # The dummies share the pair's well, where a P+ terminal at VIN would forward-bias it, so all four go to the body.
 nets["dummy"] = [nets[DUMMY][3]] * 4
 

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from tracks import ROOT, device, label, place, rect, shapes, snap, via, wire, write  # noqa: E402
+from tracks import device, label, place, read_devices, read_netlist, rect, shapes, snap, via, wire, write  # noqa: E402
 
 import gdstk  # noqa: E402
 
@@ -26,38 +26,13 @@ VIA_PITCH = {"via": 0.32, "via2": 0.40}
 VIA_PAD = {"via": 0.32, "via2": 0.50}
 
 
-def read_devices():
-    """Device cell of each generator and size in the block's list."""
-    cells = {}
-    for line in (ROOT / "layout" / f"{CELL}.devices").read_text().splitlines():
-        words = line.partition("#")[0].split()
-        if words:
-            settings = dict(zip(words[2::2], words[3::2]))
-            cells[(words[1], float(settings["w"]), float(settings["l"]))] = words[0]
-    return cells
-
-
-def read_netlist():
-    """Ports, and each instance's drain, gate, source and body with its model and size, in netlist order."""
-    ports, units, inside = None, [], False
-    for line in (ROOT / "cells" / f"{CELL}.spice").read_text().splitlines():
-        words = line.partition(";")[0].split()
-        if words[:2] == [".subckt", CELL]:
-            ports, inside = words[2:], True
-        elif words[:1] == [".ends"]:
-            inside = False
-        elif inside and words and words[0].startswith("x"):
-            model = next(k for k, word in enumerate(words) if word.startswith("sky130_fd_pr__"))
-            size = dict(word.split("=") for word in words[model + 1:] if "=" in word)
-            units.append((words[0], words[1:model], (words[model], float(size["w"]), float(size["l"]))))
-    return ports, units
-
-
 library = gdstk.Library()
 top = gdstk.Cell(CELL)
 library.add(top)
-cells = read_devices()
-ports, units = read_netlist()
+cells = {(generator, float(settings["w"]), float(settings["l"])): name
+         for name, generator, settings, _ in read_devices(CELL)}
+ports, instances = read_netlist(CELL)
+units = [(name, terminals, (model, float(sizes["w"]), float(sizes["l"]))) for name, terminals, model, sizes in instances]
 
 # ROLES
 # A replica has its drain on its gate. The pass units give the nets of the straps and of the gate bus.

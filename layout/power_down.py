@@ -4,7 +4,7 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from tracks import LAYER, ROOT, device, label, place, rect, snap, via, wire, write  # noqa: E402
+from tracks import boxes, device, label, place, read_devices, read_netlist, rect, snap, via, wire, write  # noqa: E402
 
 CELL = "power_down"
 
@@ -40,40 +40,6 @@ STRAP = 1.0
 CLEAR = 0.325  # from a track's centre to the nearest gate via pad, met2 spacing over the via2 pad's half
 
 
-def read_devices():
-    """Each device line's cell name and the instance names in its comment."""
-    devices = {}
-    for line in (ROOT / "layout" / f"{CELL}.devices").read_text().splitlines():
-        body, _, note = line.partition("#")
-        if body.strip():
-            devices[body.split()[0]] = note.split()
-    return devices
-
-
-def read_netlist():
-    """Ports of the subcircuit and terminal nets of each of its instances."""
-    ports, nets, inside = [], {}, False
-    for line in (ROOT / "cells" / f"{CELL}.spice").read_text().splitlines():
-        words = line.split()
-        if words[:2] == [".subckt", CELL]:
-            inside, ports = True, words[2:]
-        elif words[:1] == [".ends"]:
-            inside = False
-        elif inside and words and words[0].startswith("x"):
-            model = next(k for k, word in enumerate(words) if word.startswith("sky130_fd_pr__"))
-            nets[words[0]] = words[1:model]
-    return ports, nets
-
-
-def boxes(cell, layer):
-    """Bounding boxes of a cell's shapes on one layer, in its own coordinates."""
-    found = []
-    for polygon in cell.get_polygons(layer=LAYER[layer][0], datatype=LAYER[layer][1]):
-        (x0, y0), (x1, y1) = polygon.bounding_box()
-        found.append((x0, y0, x1, y1))
-    return sorted(found)
-
-
 def ring(cell, side):
     """The li box of the guard ring's bottom or top edge."""
     edges = boxes(cell, "li")
@@ -83,8 +49,9 @@ def ring(cell, side):
 library = gdstk.Library()
 top = gdstk.Cell(CELL)
 library.add(top)
-ports, nets = read_netlist()
-cell_of = {name: cell for cell, names in read_devices().items() for name in names}
+ports, instances = read_netlist(CELL)
+nets = {name: terminals for name, terminals, _, _ in instances}
+cell_of = {name: cell for cell, _, _, names in read_devices(CELL) for name in names}
 placed_names = [name for *_, slots in ROWS for name, _ in slots]
 assert sorted(placed_names) == sorted(nets), f"placed {sorted(placed_names)}, netlist has {sorted(nets)}"
 pin_lanes = [lane + step for *_, slots in ROWS for _, lane in slots for step in (-1, 0, 1)]

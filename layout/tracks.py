@@ -40,6 +40,36 @@ def snap(value):
     return round(round(value / GRID) * GRID, 3)
 
 
+def read_devices(cell):
+    """Each line of layout/CELL.devices: device cell name, generator, settings and the instance names in its comment."""
+    lines = []
+    for line in (ROOT / "layout" / f"{cell}.devices").read_text().splitlines():
+        body, _, note = line.partition("#")
+        words = body.split()
+        if words:
+            lines.append((words[0], words[1], dict(zip(words[2::2], words[3::2])), note.split()))
+    return lines
+
+
+def read_netlist(cell):
+    """Ports of the subcircuit in cells/CELL.spice, and each instance's name, terminal nets, model and sizes, in
+    netlist order."""
+    ports, instances, inside = None, [], False
+    for line in (ROOT / "cells" / f"{cell}.spice").read_text().splitlines():
+        words = line.partition(";")[0].split()
+        if words[:2] == [".subckt", cell]:
+            ports, inside = words[2:], True
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and words and words[0].startswith("x"):
+            model = next(k for k, word in enumerate(words) if word.startswith("sky130_fd_pr__"))
+            sizes = dict(word.split("=") for word in words[model + 1:] if "=" in word)
+            instances.append((words[0], words[1:model], words[model], sizes))
+    if ports is None:
+        raise ValueError(f"cells/{cell}.spice has no subcircuit {cell}")
+    return ports, instances
+
+
 def device(library, name):
     """The device cell NAME from build/layout/devices, added to the library once."""
     for cell in library.cells:
@@ -70,6 +100,15 @@ def shapes(reference, layer):
         (x0, y0), (x1, y1) = polygon.bounding_box()
         boxes.append((round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3)))
     return sorted(boxes)
+
+
+def boxes(cell, layer):
+    """Bounding boxes of a cell's shapes on one layer, in its own coordinates."""
+    found = []
+    for polygon in cell.get_polygons(layer=LAYER[layer][0], datatype=LAYER[layer][1]):
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        found.append((x0, y0, x1, y1))
+    return sorted(found)
 
 
 def rect(top, layer, x0, y0, x1, y1):

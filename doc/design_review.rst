@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, again when the re-wake hold, the layout and the mismatch run changed it, and a third time for the robust start, the supply rejection, the input sag and the whole macro. Findings R1 to R14 come from those readings. C1 to C10 were found by measurement and are kept here with the same columns.
+The plan was reviewed before any circuit existed, again when the re-wake hold, the layout and the mismatch run changed it, a third time for the robust start, the supply rejection, the input sag and the whole macro, and a fourth time on the extracted core. Findings R1 to R15 and R19 come from those readings; R16 to R18 belong to the 10 mA mode, which is not built, and are not listed. C1 to C13 were found by measurement and are kept here with the same columns.
 
-Each row gives the failing case, its severity, the fix and the check that closes it, with the figure it gave on the current design. Rows and faults run in ``signoff run signoff/stringtrim_ldo.toml`` or in the block configurations signoff/error_amp.toml, signoff/beta_ref.toml and signoff/trim_string.toml. Review cases run with ``make review`` (configuration review/review.toml, outside CI). Unless a row says schematic, its figure comes from the extracted core: error_amp, beta_ref and trim_string as drawn and extracted (capacitance only), pass_fet and power_down as schematics with the wire loads between blocks.
+Each row gives the failing case, its severity, the fix and the check that closes it, with the figure it gave on the current design. Rows and faults run in ``signoff run signoff/stringtrim_ldo.toml``, in the block configurations signoff/error_amp.toml, signoff/beta_ref.toml, signoff/trim_string.toml, signoff/pass_fet.toml and signoff/power_down.toml, or in the macro's configuration signoff/stringtrim_macro.toml. Review cases run with ``make review`` (configuration review/review.toml, outside CI). Unless a row says schematic or macro, a figure from signoff or from a run that names the tap tree and feed-forward changes (C12, C13) comes from the extracted blocks: all five drawn and extracted (capacitance only), wired by the top netlist. A figure from the extracted macro includes the wiring between blocks. The other figures of review cases and of the range crossings come from their runs on the previous netlist, the core extracted with pass_fet and power_down as schematics and estimated wire loads between blocks, and say so where they moved.
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +38,7 @@ Each row gives the failing case, its severity, the fix and the check that closes
      - high
      - A saturation detector holds the lag node near its idle level whenever an input device starves.
      - Row wakeup at every corner. Review case wake_light (tt, ss).
-     - Worst wake at 1 mA 1.89, 3.92 and 2.13 us at tt, ss and ff. At 10 uA the wake now overshoots 38.0 mV (tt) and 17.6 mV (ss) and is within 1% after 25.2 and 11.5 us, against 17.2 and 8.0 mV in the previous release. Open, see C10.
+     - Worst wake at 1 mA 2.07, 3.77 and 1.75 us at tt, ss and ff. At 10 uA the wake overshoots 25.5, 24.3 and 27.4 mV at tt, ss and ff and is within 1% after 16.0, 17.2 and 17.1 us (review case wake_light, extracted blocks, after C12 and C13), against 38.0 and 17.6 mV at tt and ss before. The peak, 1.2311 V at tt, stays under the output rows' 1.236 V. Open, see C10.
    * - R5
      - The reference start-up branch conducts in power-down.
      - medium
@@ -56,7 +56,7 @@ Each row gives the failing case, its severity, the fix and the check that closes
      - high
      - layout/error_amp.py takes each device's nets from cells/error_amp.spice, so a schematic patch reaches the drawn amplifier when the fault's build runs ``make gds``. The beta_ref and trim_string scripts draw their wiring by hand, so a fault there, like a slip in the drawing itself, patches the layout script.
      - Faults check of signoff/stringtrim_ldo.toml and signoff/error_amp.toml. ``make gds`` rather than ``make layout``, which would run the whole sign-off inside the fault's copy.
-     - lag_hold_enables_swapped is caught by phase_margin (-11.5 to 0.4 degrees over the corners and loads). pair_dummy_gate_on_inn, a layout fault, is caught by lvs; it now draws a dummy of the pair's own well at TAIL with its gate on INN. lag_floor_on_vr is caught by undershoot_mismatch (81.1 mV at ss, against 57.1 mV without it), a narrower margin than the 89.9 mV of the previous release, because the lag ceiling now also presets the lag node on a large return step. replica_four_units patches pass_fet, a schematic, and is caught by wakeup at tt and ff (worst wakes 10.1 and 12.4 us; 8.37 us at ss). With it applied to a copy in the previous release, the model bench fitted a replica ratio of 10.2 to 10.6 instead of 40.
+     - lag_hold_enables_swapped is caught by phase_margin (-11.5 to 0.4 degrees over the corners and loads). pair_dummy_gate_on_inn, a layout fault, is caught by lvs; it now draws a dummy of the pair's own well at TAIL with its gate on INN. lag_floor_on_vr is caught by undershoot_mismatch (81.1 mV at ss, against 57.1 mV without it), a narrower margin than the 89.9 mV of the previous release, because the lag ceiling now also presets the lag node on a large return step. replica_four_units patches pass_fet's schematic, which layout/pass_fet.py draws from (R11). With the tap tree and feed-forward changes, lag_floor_on_vr gives 85.4 mV against 80, lag_hold_enables_swapped -11.5 to 1.7 degrees.
    * - R8
      - A MIM drawn with its bottom plate on LAG fails LVS, since the netlist takes the top plate first.
      - medium
@@ -132,15 +132,15 @@ Each row gives the failing case, its severity, the fix and the check that closes
    * - R11
      - Once pass_fet is drawn, replica_four_units, which patches only its schematic, would no longer reach the simulation.
      - high
-     - The pass_fet and power_down scripts will take their devices from the schematics. Both blocks are still schematics in this release, so the fault still reaches the simulation.
-     - Faults check of signoff/stringtrim_ldo.toml.
-     - Open until pass_fet is drawn. replica_four_units is caught today.
+     - layout/pass_fet.py and layout/power_down.py take every device and its nets from the schematics, pass_fet its sizes too, and every circuit fault builds with ``make gds``.
+     - Faults check of signoff/stringtrim_ldo.toml, and of signoff/pass_fet.toml, where the same patch runs against the cell's own ratio row.
+     - replica_four_units draws four replica units at the array's centre, passes pass_fet's LVS, and is caught by wakeup at tt and ff (worst wake 13.5 us at ff) and by pass_ratio (7.94 to 8.26 against at least 25).
    * - R12
      - Nothing checks the loop with the top's wiring, where a few fF from GATE to FB cost about 3 degrees each.
      - high
-     - FB and GATE kept apart by a VSS track in the top cell, and a row of the project's own on the whole extracted macro.
-     - Phase margin on the extracted macro, signoff/stringtrim_macro.toml.
-     - Open until the top cell is drawn. The estimated wire loads between blocks still stand in.
+     - The top cell keeps GATE and FB apart: GATE rises from the amplifier's column straight to pass_fet's end, and FB leaves the amplifier 25 um east of it and runs east to the string, so the two never run side by side and no VSS track was needed between them. A row of the project's own on the whole extracted macro, with FB opened at the input pair's gates.
+     - Row macro_phase_margin of signoff/stringtrim_macro.toml at every corner, which prints the GATE-to-FB capacitance.
+     - Margin on the extracted macro 70.2, 60.2 / 72.5, 57.1 / 66.6, 62.5 degrees at 10 uA and 1 mA at tt / ss / ff, within 0.8 degrees of the extracted blocks. GATE to FB 0.171 fF.
    * - R13
      - Under mismatch 6 of 180 wakes at ss took over 10 us (worst 12.9 us), because the preset's fixed step over idle left the lag node about 120 mV from its 1 mA level.
      - medium
@@ -165,6 +165,30 @@ Each row gives the failing case, its severity, the fix and the check that closes
      - The startup bench holds FB 20 mV over VREF, so its amplifier load rests. The core current itself never moved. See the note on the startup bench's amplifier load.
      - Row reference_startup, ``make mismatch`` startup.
      - Worst start over 30 samples 0.80, 0.89 and 0.74 us at tt, ss and ff.
+   * - C12
+     - With every block extracted, the trim row's samples became new draws, and two at ss missed output_trimmed at 1.5 V and 1 mA (1.1786 and 1.1813 V). After the wake the output crept up for tens of microseconds with GATE and the lag node still, while FB stood up to 21 mV over its tap: one minimum nfet_01v8 of the tap tree reached megaohms in that draw.
+     - high
+     - Tap tree nfets as nfet_01v8_lvt at four times the minimum width. See the note on the tap tree at the slow corner.
+     - Row output_trimmed (30 samples a corner). Row tree_resistance of signoff/trim_string.toml (at most 70 kOhm at ss, 1.45 V, 8 samples).
+     - Output after trim 1.1950 to 1.2030, 1.1952 to 1.2034 and 1.1936 to 1.2036 V at tt, ss and ff. Tree 15.3 to 28.7 kOhm over 16 codes and 8 samples.
+   * - C13
+     - With the fast tree, the return from a sag to 1.2 V overshot 59.0 mV at ss and 1 mA. The preset's nfet switch was off through body effect at 1.2 V in, so the lag node wound up to 1.03 V, and FB no longer led VOUT as the slow tree had let it.
+     - high
+     - An lvt pfet beside the preset's switch makes it a transmission gate, and the feed-forward MIM grows to 19.5 um, so FB's fast ratio is about 0.57. See the note on the sag return.
+     - Row sag_overshoot at every corner.
+     - 19.3, 27.8 and 23.1 mV at tt, ss and ff. The 8-sample wake at ss fell from 7.16 to 4.02 us, and the 1 MHz rejection fell 3 to 4 dB (pending list).
+   * - R15
+     - The tap tree reached megaohms at ss in held-out draws, so FB crept to its tap for tens of microseconds after a wake, and the capacitors fix FB's fast ratio while the code moves the resistive one.
+     - high
+     - The tree as in C12. Wake and step rows at codes 0, 8 and 15 are not built yet.
+     - Row tree_resistance of signoff/trim_string.toml. Rows at codes 0 and 15 are listed as not built in signoff/pending.
+     - Tree as in C12. Open for the codes.
+   * - R19
+     - The tree's budget had taken the on-resistance at 1.5 V on the gates, where 1.45 V is the worst after the ripple.
+     - medium
+     - lvt switches at four times the minimum width, measured at 1.45 V.
+     - Row tree_resistance at ss with 1.45 V on the gates.
+     - 28.7 kOhm at worst against 70.
 
 Range crossings
 ---------------
@@ -276,4 +300,4 @@ Open points
 - The floor follower's planted fault is caught with 1.1 mV to spare (81.1 mV against 80 mV), since the lag ceiling now also presets the lag node on a large return step.
 - The model's wake time is only roughly right, and its ripple paths hold only below about 30 kHz (see the note on the model and the datasheet).
 - The pass-to-replica ratio is 29 to 43 rather than 40 (see the note on the pass ratio).
-- R11 and R12 close when pass_fet, power_down and the top cell are drawn.
+- Wake and step rows at trim codes 0 and 15 are not built (R15).

@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -123,13 +124,13 @@ names = {CELL}
 
 
 # BLOCKS
-# error_amp brings every signal port up its met4 columns, so the other blocks stand around its top edge: beta_ref
-# west of it, top-aligned so that its IBIAS and enable columns rise into the same channel; pass_fet and power_down
-# over it, pass_fet's GATE end over the amplifier's GATE column; trim_string east of it, turned half a turn so
-# that its FB line faces the amplifier's INN column.
+# error_amp brings every signal port up its met4 columns, so the other blocks stand around its top edge. beta_ref
+# stands west of it, top-aligned so that its IBIAS and enable columns rise into the same channel. pass_fet and
+# power_down stand over it, with pass_fet's GATE end over the amplifier's GATE column. trim_string stands east of
+# it, turned half a turn so that its FB line faces the amplifier's INN column.
 amplifier = Block("error_amp")
 reference = Block("beta_ref")
-string = Block("trim_string", rotation=3.141592653589793)
+string = Block("trim_string", rotation=math.pi)
 pass_device = Block("pass_fet")
 power = Block("power_down")
 

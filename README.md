@@ -19,37 +19,43 @@ stringtrim_ldo is a 1.2 V low-dropout regulator hard macro in SKY130 for the alw
 
 ## Results
 
-All figures come from one run of `signoff run signoff/stringtrim_ldo.toml` on the extracted core: error_amp, beta_ref and trim_string as drawn and extracted (capacitance only), with pass_fet and power_down as schematics (junction areas, no layout in this release) and the estimated wire loads between blocks. The quiescent current comes from `signoff sim signoff/stringtrim_ldo.toml iq --corner tt` on the same netlists. tt is 1.8 V and 27 C, ss is 1.5 V, -20 C with resistors and capacitors high, ff is 1.9 V, 85 C with resistors and capacitors low. The trim rows use 30 fixed-seed mismatch samples at each corner. The undershoot, the wake and the ripple rejection each have a row of the project's own with 8 samples at ss, and the input sag and power-on rows are the project's own.
+All figures in the first table come from one run of `signoff run signoff/stringtrim_ldo.toml` on the extracted blocks: all five drawn and extracted (capacitance only), wired by the top netlist. The quiescent current comes from the same run at tt. tt is 1.8 V and 27 C, ss is 1.5 V, -20 C with resistors and capacitors high, ff is 1.9 V, 85 C with resistors and capacitors low. The trim rows use 30 fixed-seed mismatch samples at each corner. The undershoot, the wake and the ripple rejection each have a row of the project's own with 8 samples at ss, and the input sag and power-on rows are the project's own.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Output at code 8, 10 uA and 1 mA, with ripple (V) | 1.164 to 1.236 | 1.202 to 1.206 | 1.202 to 1.206 | 1.201 to 1.205 |
-| Output after trim, 30 samples, 1.5 to 1.9 V, 10 uA and 1 mA (V) | 1.182 to 1.218 | 1.195 to 1.204 | 1.190 to 1.205 | 1.193 to 1.203 |
-| Output before trim at 27 C and 1.8 V, 30 samples (V) | printed | 1.190 to 1.223 | 1.190 to 1.223 | 1.190 to 1.223 |
-| Wake-up to 1% at 1 mA, worst of six wakes (us) | 10, stretch 4 at ss | 1.89 | 3.92 | 2.13 |
-| Wake-up at ss, 8 mismatch samples (us) | 10 | | 7.16 | |
-| Undershoot, 10 uA to 1 mA (mV) | 80 | 45.4 | 44.0 | 44.5 |
-| Undershoot at ss, 8 mismatch samples (mV) | 80 | | 57.1 | |
-| Phase margin at 10 uA and 1 mA (degrees) | 45 | 68.7, 61.1 | 73.5, 56.9 | 65.4, 62.8 |
-| Ripple rejection at 10 kHz, 1.5 V, 1 mA (dB) | 36 | 56.6 | 50.7 | 54.9 |
-| Ripple rejection at ss, 8 mismatch samples (dB) | 36 | | 49.4 | |
-| Overshoot after a sag to 1.2 V, 1 mA and 10 uA (mV) | 36 | 15.0 | 31.5 | 25.5 |
-| Overshoot of a 1 ms power-on ramp, 1 mA (mV) | 12 | 0.66 | 0.07 | 2.8 |
+| Output after trim, 30 samples, 1.5 to 1.9 V, 10 uA and 1 mA (V) | 1.182 to 1.218 | 1.195 to 1.203 | 1.195 to 1.203 | 1.194 to 1.204 |
+| Output before trim at 27 C and 1.8 V, 30 samples (V) | printed | 1.187 to 1.220 | 1.187 to 1.220 | 1.188 to 1.220 |
+| Wake-up to 1% at 1 mA, worst of six wakes (us) | 10, stretch 4 at ss | 2.07 | 3.77 | 1.75 |
+| Wake-up at ss, 8 mismatch samples (us) | 10 | | 4.02 | |
+| Undershoot, 10 uA to 1 mA (mV) | 80 | 42.3 | 45.1 | 41.5 |
+| Undershoot at ss, 8 mismatch samples (mV) | 80 | | 54.8 | |
+| Phase margin at 10 uA and 1 mA (degrees) | 45 | 70.7, 60.5 | 72.7, 57.3 | 67.4, 62.9 |
+| Ripple rejection at 10 kHz, 1.5 V, 1 mA (dB) | 36 | 57.8 | 51.3 | 55.1 |
+| Ripple rejection at ss, 8 mismatch samples (dB) | 36 | | 48.0 | |
+| Overshoot after a sag to 1.2 V, 1 mA and 10 uA (mV) | 36 | 19.3 | 27.8 | 23.1 |
+| Overshoot of a 1 ms power-on ramp, 1 mA (mV) | 12 | 0.59 | 0.08 | 1.53 |
 | Quiescent current, no load (uA) | 30, stretch 15 | 13.05 | | |
 | Power-down current (nA) | 200 | | | 16.3 |
-| Reference start after EN edges of 10 ns to 1 ms and input ramps (us) | 2 | 0.75 | 0.84 | 0.69 |
-| Model against transistors, undershoot (%) | 15 | 6.0 | 12.3 | 6.7 |
+| Reference start after EN edges of 10 ns to 1 ms and input ramps (us) | 2 | 0.76 | 0.84 | 0.70 |
+| Model against transistors, undershoot (%) | 15 | 4.8 | 14.1 | 5.4 |
 
-Each drawn cell also has a configuration of kind analog (signoff/error_amp.toml, signoff/beta_ref.toml, signoff/trim_string.toml) with zero DRC errors, an LVS match and rows of the project's own on that cell alone, with its next stage as load.
+Each block also has a configuration of kind analog (signoff/error_amp.toml, signoff/beta_ref.toml, signoff/trim_string.toml, signoff/pass_fet.toml, signoff/power_down.toml) with zero DRC errors, an LVS match and rows of the project's own on that block alone, with its next stage as load. The macro's configuration, signoff/stringtrim_macro.toml, holds the whole drawn macro to DRC, LVS and signoff's lef check, and its own row is the phase margin on the extracted macro, with FB opened at the input pair's gates.
 
-| Cell | Own row | Limit | Worst, extracted |
+| Configuration | Own row | Limit | Worst, extracted |
 |---|---|---|---|
 | error_amp | class-AB sink at wake, FB at 0 V (uA) | at least 125 | 138.1 at ss |
 | beta_ref | bias current into the amplifier's bias diode (uA) | 0.32 to 0.74 | 0.376 at ss, 0.652 at ff |
-| beta_ref | bias current's change from 1.5 to 1.9 V in (%/V) | at most 5 | 2.20 at ff |
+| beta_ref | bias current's change from 1.5 to 1.9 V in (%/V) | at most 5 | 2.21 at ff |
 | trim_string | tap error from the designed table (%) | at most 0.1 | 0.018 at ff |
+| trim_string | tap tree resistance at ss, 1.45 V, 8 samples (kOhm) | at most 70 | 28.7 |
+| pass_fet | pass-to-replica ratio at 1 mA and 1.5 V in | 25 to 40 | 31.8 at ss, 33.0 at ff |
+| power_down | EN low to GATE within 50 mV of VIN (us) | at most 0.5 | 0.016 at ss |
+| stringtrim_macro | phase margin of the extracted macro at 10 uA and 1 mA (degrees) | at least 45 | 57.1 at ss, 1 mA |
 
-The model row compares the Verilog-A model (model/stringtrim_ldo.va), fitted at each corner from block runs on the extracted core, with the transistors on the three steps of load_step. Three planted circuit faults and one layout fault are caught: lag_floor_on_vr by the 8-sample undershoot row, lag_hold_enables_swapped by the phase margin, replica_four_units (which moves the model's fitted replica ratio) by the wake-up row, and pair_dummy_gate_on_inn by the LVS of signoff/error_amp.toml. `make mismatch` ran 30 samples at each corner and every row held in every sample, the reference start from a rerun of its bench after its amplifier load was changed (see the datasheet and the design note on the startup bench's amplifier load). signoff/pending holds what stays open: the wake overshoot at no load and 10 uA, the plan's 30 dB of ripple rejection at 1 MHz, and the model budget of the plan where it is missed. The datasheet in doc/ has the ports, the operation, the electrical table and the plots. The design review table sits beside it, and each design failure met so far has a short design note.
+On the extracted macro the margins are 70.2 and 60.2 degrees at tt, 72.5 and 57.1 at ss and 66.6 and 62.5 at ff, within 0.8 degrees of the extracted blocks, and GATE and FB share 0.171 fF. Each figure comes from `signoff run` on that configuration.
+
+The model row compares the Verilog-A model (model/stringtrim_ldo.va), fitted at each corner from block runs on the extracted blocks, with the transistors on the three steps of load_step. Three planted circuit faults and one layout fault are caught: lag_floor_on_vr by the 8-sample undershoot row (85.4 mV), lag_hold_enables_swapped by the phase margin, replica_four_units (which moves the model's fitted replica ratio) by the wake-up row in the main configuration and by the ratio row of signoff/pass_fet.toml, and pair_dummy_gate_on_inn by the LVS of signoff/error_amp.toml. Every circuit fault reaches the drawn blocks through `make gds`, since the amplifier, pass_fet and power_down scripts take their devices and nets from the schematics. MISMATCH_SENTENCE signoff/pending holds what stays open: the light-load wake overshoot, the plan's 30 dB of ripple rejection at 1 MHz, the lag error budget at ff, the wakes at trim codes 0 and 15, and the model budget of the plan where it is missed. The datasheet in doc/ has the ports, the operation, the electrical table, the pins and the plots. The design review table sits beside it, and each design failure met so far has a short design note.
 
 The specification has no logic, so there is no RTL, no Icarus reset test and no OpenROAD flow in this project. The trim code and the enable are pins.
 
@@ -84,7 +90,7 @@ None of the built views is committed. The datasheet gives the pins, their layers
 | Folder | Holds |
 |---|---|
 | cells/ | one subcircuit a file, and the top netlist stringtrim_ldo.spice |
-| layout/ | device lists, the Magic device step and one gdstk script a drawn cell |
+| layout/ | device lists, the Magic device and LEF steps, one gdstk script a block and the top script |
 | benches/ | ngspice decks, with the shared source and load fixture |
 | stringtrim/ | Python: trim program, model fit and record, gm/ID tables, plots |
 | model/ | Verilog-A model, compiled by OpenVAF into build/ |

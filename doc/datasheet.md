@@ -1,6 +1,6 @@
 # stringtrim_ldo datasheet
 
-stringtrim_ldo regulates 1.2 V from a 1.5 to 1.9 V input for loads of 10 uA to 1 mA, with a 10 nF output capacitor of 50 mOhm ESR. A 4-bit tap code trims the output once at test, and the enable pin parks the pass gate at the input. The core (error_amp, beta_ref and trim_string) is drawn, and unless a figure says otherwise it comes from that core as extracted (capacitance only), with pass_fet and power_down as schematics and the wire loads between blocks, in the run named beside it.
+stringtrim_ldo regulates 1.2 V from a 1.5 to 1.9 V input for loads of 10 uA to 1 mA, with a 10 nF output capacitor of 50 mOhm ESR. A 4-bit tap code trims the output once at test, and the enable pin parks the pass gate at the input. The whole macro is drawn (see the section on layout). Unless a figure says otherwise it comes from the extracted blocks, each of the five drawn and extracted (capacitance only) and wired by the top netlist, in the run named beside it. The phase margin on the extracted macro, with the wiring between blocks, comes from the macro's own configuration.
 
 ## Ports
 
@@ -21,9 +21,10 @@ Code k sets the output error to -3.0% + 0.4% k, so code 0 is the lowest output, 
 - The mirror outputs whose drains would follow VIN (xturn, xpush and the NMOS reference feed) are cascoded, and the PMOS mirror diode carries a matched cascode, so the first stage refers 0.3 to 0.5 mV of offset to its input per volt of VIN. The input pair sits in its own n-well tied to TAIL, which keeps the input ripple off the pair's gates.
 - X drives a Monticelli floating class-AB stage idling at 4 uA. Its sink current flows through the diode-connected replica in pass_fet, and the 40 pass units carry about 36 times that current (the ratio falls with VIN - VOUT, as the design note on the pass ratio explains).
 - A cascode gated by VBN limits the sink at wake to 240 uA at tt and 137 uA at ss, so the output ramps at 5 to 9 mA.
-- A saturation detector raises WAKE when either input device starves, and a small copy of the sink on X raises it too once X asks for three to seven times the full-load sink current, as in a dropout. While WAKE is high, a tenth-size copy of the sink fed a tenth of its full-load current holds the lag node at its 1 mA level, so the lag capacitor neither winds up at wake or in a dropout nor unwinds slowly after it.
+- A saturation detector raises WAKE when either input device starves, and a small copy of the sink on X raises it too once X asks for three to seven times the full-load sink current, as in a dropout. While WAKE is high, a tenth-size copy of the sink fed a tenth of its full-load current holds the lag node at its 1 mA level, so the lag capacitor neither winds up at wake or in a dropout nor unwinds slowly after it. The copy joins the lag node through a transmission gate of lvt devices, which still conducts in a sag to 1.2 V in at ss, -20 C.
 - A transmission gate in series with the lag resistor opens while EN is low, so the lag capacitor keeps its charge through a short sleep and the next wake starts from the operating level.
 - The beta-multiplier reference (0.49 uA at tt) has a cascode on each mirror and on its output, so its current moves about 2%/V with VIN. A start-up latch, set while EN is low and by a rising VIN while the core is off, injects until copies of the core current clear it. It starts the core on any EN edge or VIN ramp, and no branch of it conducts in power-down or once the core runs.
+- The string's tap tree uses nfet_01v8_lvt switches four times the minimum width beside the pfets, so FB reaches its tap within about 0.5 us after a fast move (the tree measures at most 28.7 kOhm over every code and 8 draws at ss). The feed-forward MIM across R_top is sized so that FB's fast ratio is about 0.57 against the string's 0.5, which lets the loop let go just before a fast return reaches its level.
 
 | Operating point at tt, 1.8 V (review case classab, schematic) | No load | 10 uA | 100 uA | 1 mA |
 |---|---|---|---|---|
@@ -114,17 +115,34 @@ The model carries two records that are too long for CI: the ripple rejection fro
 
 ## Layout
 
-The three core cells are drawn by short gdstk scripts in layout/ from the kit's own Magic device generators (`make gds`), and each passes DRC, LVS and its own row in its configuration of kind analog.
+The macro is 335.6 by 187.3 um (62,845 um2), drawn by layout/stringtrim_ldo.py from the five blocks that their own scripts in layout/ draw from the kit's Magic device generators (`make gds`). Magic's `lef write` gives its LEF. The macro passes DRC (the kit's KLayout deck and Magic), LVS against cells/stringtrim_ldo.spice over the five block netlists, and signoff's lef check in signoff/stringtrim_macro.toml.
 
-| Cell | Size (um) | Area (um2) | Matching | Own row (worst, extracted) |
+- error_amp brings every signal up its met4 columns to its top edge, so the other blocks stand around that edge. A channel of met3 tracks over it carries IBIAS, ENO and ENB west to beta_ref and FB east to trim_string.
+- pass_fet sits over the amplifier with its GATE end over the amplifier's GATE column, and power_down beside that end. GATE is under 10 um of top-level wire.
+- trim_string stands east of the amplifier, turned half a turn, with its FB line level with the FB track, so FB leaves the amplifier 25 um east of GATE and runs about 45 um to the string. GATE and FB never run side by side, and the extracted macro holds 0.171 fF between them.
+- beta_ref stands west of the amplifier with its top edge level with the amplifier's, so IBIAS runs about 200 um in the channel. IBIAS is a current into the amplifier's bias diode, so its wire adds capacitance only.
+- VSS and VIN run as two rings, VSS outside, each with met3 sides along the top and bottom and met4 sides up the west and east, so a signal crosses a ring on the other layer. The pass device's VIN strap runs straight out to the VIN pin, and four 2 um met4 fingers take its VOUT strap to the VOUT pins.
+
+| Pin | Layer | Side | Place (um from the lower left corner) |
+|---|---|---|---|
+| VIN | met3 | west | y 153.5 to 156.9 |
+| VSS | met3 | south | the ring's bottom side, y 0 to 2 |
+| VOUT | met4 | north | four 2 um fingers centred at x 116.6, 138.8, 161.1 and 183.3 |
+| EN | met4 | north | x 199.4 |
+| VREF | met4 | north | x 214.6 |
+| TRIM0 to TRIM3 | met3 | east | y 179.1, 178.3, 177.5 and 176.7 |
+
+| Block | Size (um) | Area (um2) | Matching | Own row (worst, extracted) |
 |---|---|---|---|---|
-| error_amp | 169 by 142 | 24105 | input pair in two rows, ABBA over BAAB in its own well at TAIL with a TAIL dummy at each end, each mirror beside its cascode | wake sink at least 125 uA: 138.1 uA at ss |
-| beta_ref | 74 by 72 | 5329 | the K = 4 units around xn1, interdigitated mirror | bias current 0.32 to 0.74 uA: 0.376 uA at ss; supply sensitivity at most 5%/V: 2.20%/V at ff |
-| trim_string | 68 by 95 | 6495 | R_top and R_bot units alternating, a dummy at each end | tap error within 0.1%: 0.018% at ff |
+| error_amp | 169.1 by 143.4 | 24240 | input pair in two rows, ABBA over BAAB in its own well at TAIL with a TAIL dummy at each end, each mirror beside its cascode | wake sink at least 125 uA: 138.1 uA at ss |
+| beta_ref | 73.6 by 72.4 | 5329 | the K = 4 units around xn1, interdigitated mirror | bias current 0.32 to 0.74 uA: 0.376 uA at ss; supply sensitivity at most 5%/V: 2.21%/V at ff |
+| trim_string | 70.4 by 95.3 | 6708 | R_top and R_bot units alternating, a dummy at each end | tap error within 0.1%: 0.018% at ff; tree at most 70 kOhm at ss: 28.7 kOhm at ss |
+| pass_fet | 72.8 by 7.8 | 571 | one row, the replica at the centre and a dummy at each end | pass-to-replica ratio 25 to 40 at 1 mA and 1.5 V in: 31.8 at ss, 33.0 at ff |
+| power_down | 9.0 by 9.6 | 86 | | EN low to GATE within 50 mV of VIN, at most 0.5 us: 16 ns at ss |
 
-The lag capacitor, six 30 um MIM units with LAG on the top plate, takes almost half of error_amp. pass_fet and power_down stay schematic in this release.
+The blocks fill 59% of the macro. The lag capacitor, six 30 um MIM units with LAG on the top plate, takes almost half of error_amp. The figures come from `signoff run` on each block's configuration after the last change. The picture is drawn by layout/picture.py from build/layout/stringtrim_ldo.gds.
 
-![Drawn core](plots/layout.png)
+![Drawn macro](plots/layout.png)
 
 ## Plots
 

@@ -1,6 +1,6 @@
 # Model against the transistors
 
-The Verilog-A model (model/stringtrim_ldo.va) takes every parameter from block runs at the corner it is used at (stringtrim/model.py), on the same netlist that signoff simulates: error_amp, beta_ref and trim_string as extracted, pass_fet and power_down as schematics. The model bench then runs load_step on the model and on the transistors and prints the error of each of the three undershoots. The specification holds the model within 15%, and the plan budgets 5% at tt and 10% at ss and ff.
+The Verilog-A model (model/stringtrim_ldo.va) takes every parameter from block runs at the corner it is used at (stringtrim/model.py), on the same netlist that signoff simulates, every block as extracted. The model bench then runs load_step on the model and on the transistors and prints the error of each of the three undershoots. The specification holds the model within 15%, and the plan budgets 5% at tt and 10% at ss and ff.
 
 ## Attempts
 
@@ -17,7 +17,7 @@ Attempts 1 and 2 matched the settled step through errors that cancelled. The sym
 
 ## What is left
 
-Attempt 4 meets the specification's 15% at every corner, and the plan's 5% at tt and 10% at ff. At ss the return 30 us after a release misses the 10% budget with 13.9% (33.6 against 39.0 mV). Through the release and the 30 us that follow, the model's output stays within 1 mV of the transistors'. The return comes just as the output, bleeding down through 10 uA, passes its regulation level. In the transistors the pass gate is still near VIN at that moment, and in the model it has already started down, because the model's release overshoot is 1.1 mV lower. Here 1.1 mV of overshoot goes with 5.4 mV of undershoot. We take this case to be ill-conditioned rather than a missing mechanism, and it stays listed in signoff/pending with this figure.
+Attempt 4 meets the specification's 15% at every corner, and the plan's 5% at tt and 10% at ff. At ss the return 30 us after a release misses the 10% budget with 13.9% (33.6 against 39.0 mV). Through the release and the 30 us that follow, the model's output stays within 1 mV of the transistors'. The return comes just as the output, bleeding down through 10 uA, passes its regulation level. In the transistors the pass gate is still near VIN at that moment, and in the model it has already started down, because the model's release overshoot is 1.1 mV lower. Here 1.1 mV of overshoot goes with 5.4 mV of undershoot. We take this case to be ill-conditioned rather than a missing mechanism, and it stays listed in signoff/pending. With every block extracted, the fast tap tree and the larger feed-forward MIM, the same return gives 14.1% at ss and the other steps at most 6.4% (model row of `signoff run signoff/stringtrim_ldo.toml`).
 
 ## Wake
 

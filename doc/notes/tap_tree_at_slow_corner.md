@@ -11,4 +11,6 @@ With pass_fet and power_down drawn, the main configuration simulates every block
 
 ## Fix
 
-The tree's nfets are nfet_01v8_lvt at W 1.68 um, four times the minimum width, and the pfets stay. Each switch adds about 1.5 fF of junction at its taps, against the 1.16 pF that FB carries. trim_string's configuration gains a row of its own, tree_resistance: the resistance from the selected tap to FB at every code, at ss with 1.45 V on the gates, at most 70 kOhm, which keeps FB's relaxation under 0.5 us with about 330 kOhm of string behind the tap. Over the 16 codes and 8 fixed-seed samples it measures 15.4 to 28.7 kOhm (`signoff sim signoff/trim_string.toml tree --corner ss --at vdd=1.45 --samples 8`, extracted string). DRC, LVS and the tap-table row pass as redrawn. The trim row's result on the redrawn string is in the datasheet, with its run.
+The tree's nfets are nfet_01v8_lvt at W 1.68 um, four times the minimum width, and the pfets stay. Each switch's drain and source grow from 0.12 to 0.49 um2, small beside the 1.16 pF that FB carries. trim_string's configuration gains a row of its own, tree_resistance: the resistance from the selected tap to FB at every code, at ss with 1.45 V on the gates, at most 70 kOhm, which keeps FB's relaxation under 0.5 us with about 330 kOhm of string behind the tap. Over the 16 codes and 8 fixed-seed samples it measures 15.3 to 28.7 kOhm (`signoff run signoff/trim_string.toml`, extracted string). DRC, LVS and the tap-table row pass as redrawn.
+
+The fast tree took away a lead that FB had kept in slow draws, and the return from an input sag then overshot at ss (see the note on the sag return). With that mended, the signoff run of the main configuration gives the output after trim within 1.1950 to 1.2030, 1.1952 to 1.2034 and 1.1936 to 1.2036 V at tt, ss and ff over 30 samples, and the worst of 8 wakes at ss 4.02 us, against 7.16 us with the old tree.

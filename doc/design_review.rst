@@ -56,7 +56,7 @@ Each row gives the failing case, its severity, the fix and the check that closes
      - high
      - layout/error_amp.py takes each device's nets from cells/error_amp.spice, so a schematic patch reaches the drawn amplifier when the fault's build runs ``make gds``. The beta_ref and trim_string scripts draw their wiring by hand, so a fault there, like a slip in the drawing itself, patches the layout script.
      - Faults check of signoff/stringtrim_ldo.toml and signoff/error_amp.toml. ``make gds`` rather than ``make layout``, which would run the whole sign-off inside the fault's copy.
-     - lag_hold_enables_swapped is caught by phase_margin (-11.5 to 0.4 degrees over the corners and loads). pair_dummy_gate_on_inn, a layout fault, is caught by lvs; it now draws a dummy of the pair's own well at TAIL with its gate on INN. lag_floor_on_vr is caught by undershoot_mismatch (81.1 mV at ss, against 57.1 mV without it), a narrower margin than the 89.9 mV of the previous release, because the lag ceiling now also presets the lag node on a large return step. replica_four_units patches pass_fet's schematic, which layout/pass_fet.py draws from (R11). With the tap tree and feed-forward changes, lag_floor_on_vr gives 85.4 mV against 80, lag_hold_enables_swapped -11.5 to 1.7 degrees.
+     - lag_hold_enables_swapped is caught by phase_margin (-11.5 to 1.7 degrees over the corners and loads). pair_dummy_gate_on_inn, a layout fault, is caught by lvs; it draws a dummy of the pair's own well at TAIL with its gate on INN. lag_floor_on_vr is caught by undershoot_mismatch (85.4 mV at ss, against 54.8 mV without it). replica_four_units patches pass_fet's schematic, which layout/pass_fet.py draws from (R11). Figures from the signoff run after C12 and C13.
    * - R8
      - A MIM drawn with its bottom plate on LAG fails LVS, since the netlist takes the top plate first.
      - medium
@@ -158,7 +158,7 @@ Each row gives the failing case, its severity, the fix and the check that closes
      - medium
      - None yet. The drawn X net's 41 fF slows the sink's release at the end of the slew. The iq bench reads its window 500 us after the edge. See the note on the no-load wake overshoot.
      - Review case wake_light (tt, ss). Pending item wake_light_overshoot.
-     - Open. 38.0 mV at tt and 17.6 mV at ss in wake_light, against 17.2 and 8.0 mV in the previous release.
+     - Open. 25.5, 24.3 and 27.4 mV at tt, ss and ff in wake_light after C12 and C13 (38.0 and 17.6 mV at tt and ss before), within 1% after 16 to 17 us. The no-load wake at tt peaks at 1.232 V.
    * - C11
      - The first ``make mismatch`` with the start-up latch missed reference_startup in 15 of 90 samples, each on the 1 ms EN edge with ripple, printing 143 to 626 us. The open-loop amplifier load wound X up to the lag ceiling, and the WAKEB edge kicked IBIAS for about 10 ns.
      - medium
@@ -224,7 +224,7 @@ Power-down current at ff, 85 C and 1.5 V in is 15.1 nA. No block stopped working
 Mismatch
 --------
 
-``make mismatch`` (review/mismatch.toml, outside CI) ran 30 fixed-seed samples at each corner where a row applies, on the extracted core. The startup row comes from the rerun of its bench after C11 (``signoff sim review/mismatch.toml startup --corner tt,ss,ff --samples 30``). The sag bench is not in the record, since its three 1 ms runs would take about 5 hours of CPU over 90 samples; its rows run at the corners in CI.
+``make mismatch`` (review/mismatch.toml, outside CI) ran 30 fixed-seed samples at each corner where a row applies, on the extracted blocks after C12 and C13. The sag bench is not in the record, since its three 1 ms runs would take about 5 hours of CPU over 90 samples; its rows run at the corners in CI.
 
 .. list-table::
    :header-rows: 1
@@ -236,68 +236,74 @@ Mismatch
      - ff
    * - Worst undershoot (mV)
      - 80
-     - 54.5
-     - 57.1
-     - 52.4
+     - 47.2
+     - 54.8
+     - 45.6
    * - Worst of six wakes at 1 mA (us)
      - 10
-     - 1.99
-     - 7.86
-     - 2.29
+     - 2.24
+     - 4.03
+     - 1.96
    * - Lag error where WAKE falls (mV)
      - plan 50
-     - -1.7 to 41.7
-     - -9.6 to 19.0
-     - 8.3 to 58.7
+     - -4.2 to 37.0
+     - -12.5 to 18.2
+     - 6.0 to 54.3
    * - Phase margin at 10 uA (degrees)
      - 45
-     - 65.9
-     - 70.0
-     - 62.2
+     - 64.4
+     - 70.6
+     - 61.5
    * - Phase margin at 1 mA (degrees)
      - 45
-     - 59.3
-     - 53.7
-     - 61.1
+     - 58.6
+     - 54.1
+     - 61.5
    * - Crossover at 10 uA (kHz)
      - none
-     - 133 to 270
-     - 75 to 192
-     - 191 to 323
+     - 159 to 302
+     - 88 to 201
+     - 220 to 349
    * - Crossover at 1 mA (kHz)
      - none
-     - 915 to 1133
-     - 976 to 1230
-     - 882 to 1061
+     - 967 to 1211
+     - 927 to 1245
+     - 949 to 1120
    * - Worst ripple rejection at 10 kHz (dB)
      - 36
-     - 54.5
-     - 48.2
-     - 53.7
+     - 55.5
+     - 48.0
+     - 53.5
    * - Worst ripple rejection at 1 MHz (dB)
      - plan 30
-     - 27.2
-     - 31.0
-     - 26.1
+     - 23.3
+     - 23.9
+     - 22.8
    * - Worst reference start (us)
      - 2
      - 0.80
-     - 0.89
-     - 0.74
+     - 0.94, and 20 in two draws
+     - 0.73
+   * - Reference current (uA)
+     - window 0.32 to 0.74
+     - 0.419 to 0.540
+     - 0.313 to 0.427
+     - 0.581 to 0.713
    * - Worst quiescent current (uA)
      - 30 at tt
-     - 14.8
-     - 10.6
-     - 20.2
+     - 14.4
+     - 10.5
+     - 19.7
 
-Every row holds in every sample. The wake and ripple rows at ss, the misses of C7, now keep 21% and 12 dB of margin. The lag error passes the plan's 50 mV in some draws at ff, where the wake still takes at most 2.29 us, and the rejection at 1 MHz misses the plan's 30 dB at tt and ff. Both stay in signoff/pending.
+Every row holds in every sample except the reference start in ss samples 23 and 29, where the startup bench's VIN-ramp instance settles its reference at 0.313 and 0.319 uA, under the window's floor, and the bench prints its failing 20 us. The reference starts in both. These draws are new ones: with every block extracted and a device added to error_amp, each sample's draw differs from the previous record's, in which the lowest current at ss was 0.328 uA. The window holds the corners and the spread with little margin at either end, and the miss stays in signoff/pending. The wake at ss keeps 60% of margin, against 21% in the previous record, since the fast tap tree took away the slow tail of C12. The lag error passes the plan's 50 mV in 3 of 180 wakes at ff, where they still take at most 1.96 us, and the rejection at 1 MHz misses the plan's 30 dB at every corner. Both stay in signoff/pending.
 
 Open points
 -----------
 
-- A wake at no load or at 10 uA overshoots more than in the previous release (C10), so the output stands over 1.236 V for about 7 us after a light-load wake at tt.
-- The rejection at 1 MHz is 26.1 to 31.0 dB against the plan's 30 dB. trim_string's drawn VIN wells beside FB carry most of it (see the note on supply rejection of the extracted core).
-- The floor follower's planted fault is caught with 1.1 mV to spare (81.1 mV against 80 mV), since the lag ceiling now also presets the lag node on a large return step.
+- A wake at no load or at 10 uA overshoots 24 to 27 mV over its final level (C10), more than the plan's 18 mV, though at tt the peak (1.232 V) now stays under the 1.236 V of the output rows.
+- The rejection at 1 MHz is 22.8 to 25.8 dB against the plan's 30 dB, 3 to 4 dB lower than before C12 and C13. trim_string's drawn VIN wells beside FB carry most of the path (see the note on supply rejection of the extracted core).
+- The reference current leaves its window in 2 of 180 draws at ss (0.313 uA against 0.32).
+- The floor follower's planted fault is caught with 5.4 mV to spare (85.4 mV against 80 mV).
 - The model's wake time is only roughly right, and its ripple paths hold only below about 30 kHz (see the note on the model and the datasheet).
 - The pass-to-replica ratio is 29 to 43 rather than 40 (see the note on the pass ratio).
 - Wake and step rows at trim codes 0 and 15 are not built (R15).

@@ -45,8 +45,18 @@ def main():
         axis.add_patch(Rectangle((bx0, by0), bx1 - bx0, by1 - by0, fill=False, edgecolor="black", linewidth=0.6))
         axis.text((bx0 + bx1) / 2, (by0 + by1) / 2, f"{reference.cell.name}\n{bx1 - bx0:.0f} by {by1 - by0:.0f} um",
                   ha="center", va="center", fontsize=7, bbox={"facecolor": "white", "alpha": 0.7, "linewidth": 0})
+    # Pins closer than a few um, such as the TRIM tracks, share one caption.
+    captions = []
     for text in top.labels:
-        axis.text(*text.origin, text.text, fontsize=6, color="#b71c1c", ha="center", va="center")
+        near = next((caption for caption in captions if abs(caption[0] - text.origin[0]) < 3
+                     and abs(caption[1] - text.origin[1]) < 3), None)
+        if near:
+            near[2].append(text.text)
+        else:
+            captions.append((text.origin[0], text.origin[1], [text.text]))
+    for x, y, texts in captions:
+        axis.text(x, y, ", ".join(sorted(texts)), fontsize=6, color="#b71c1c",
+                  ha="right" if x > x1 - 3 else "left" if x < x0 + 3 else "center", va="center")
 
     axis.set_xlim(x0 - 2, x1 + 2)
     axis.set_ylim(y0 - 2, y1 + 6)

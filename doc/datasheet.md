@@ -35,45 +35,49 @@ Code k sets the output error to -3.0% + 0.4% k, so code 0 is the lowest output, 
 
 ## Electrical characteristics
 
-Typical is the tt corner (1.8 V, 27 C). Minimum and maximum cover the tt, ss and ff corners of `signoff run signoff/stringtrim_ldo.toml` and, where a row says so, the 30 fixed-seed mismatch samples of `make mismatch` at each corner. Every figure comes from the extracted core.
+Typical is the tt corner (1.8 V, 27 C). Minimum and maximum cover the tt, ss and ff corners of `signoff run signoff/stringtrim_ldo.toml` and, where a row says so, the 30 fixed-seed mismatch samples of `make mismatch` at each corner. Every figure comes from the extracted blocks, except the phase margin of the extracted macro.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
 | Output at code 8 | 10 uA and 1 mA, 30 mV ripple on VIN | 1.201 | 1.202 to 1.206 | 1.206 | V | signoff, system |
-| Output after trim | 1.5 to 1.9 V, 10 uA and 1 mA, corner temperature | 1.190 | 1.195 to 1.204 | 1.205 | V | signoff, trim, 30 samples a corner |
-| Output before trim | code 8, 27 C, 1.8 V, 100 uA | 1.190 | 1.190 to 1.223 | 1.223 | V | signoff, trim, 30 samples a corner |
+| Output after trim | 1.5 to 1.9 V, 10 uA and 1 mA, corner temperature | 1.194 | 1.195 to 1.203 | 1.204 | V | signoff, trim, 30 samples a corner |
+| Output before trim | code 8, 27 C, 1.8 V, 100 uA | 1.187 | 1.187 to 1.220 | 1.220 | V | signoff, trim, 30 samples a corner |
 | Line regulation | 1.5 to 1.9 V, 10 us edges, at 1 mA and at 10 uA | | 0.21, 0.06 | | mV | make plots, line_step, tt only |
-| Wake-up to 1% at 1 mA | worst of six wakes, from power-down and after sleeps of 1 to 10 us | 0.54 | 1.89 | 7.86 (ss) | us | signoff and make mismatch, wakeup |
-| Lag error where WAKE falls | every wake | -9.6 | 11.7 to 29.6 | 58.7 (ff) | mV | signoff and make mismatch, wakeup |
-| Undershoot, 10 uA to 1 mA | worst of three steps | 23.2 | 45.4 | 57.1 (ss) | mV | signoff and make mismatch, load_step |
-| Release overshoot, 1 mA to 10 uA | first release | | 26.2 | | mV | make plots, release, tt only |
-| Release recovery to 1% | first release, 300 us at 10 uA after it | | 11.2 | | us | make plots, release, tt only |
-| Crossover at 10 uA | | 75 | 194 | 323 | kHz | signoff and make mismatch, loop_gain |
-| Crossover at 1 mA | | 882 | 1028 | 1230 | kHz | signoff and make mismatch, loop_gain |
-| Phase margin at 10 uA and 1 mA | | 53.7 (ss, 1 mA) | 68.7, 61.1 | 74.5 (ss, 10 uA) | degrees | signoff and make mismatch, loop_gain |
-| Ripple rejection | 10 kHz, 1.5 V, 1 mA | 48.2 (ss) | 56.6 | 58.9 | dB | signoff and make mismatch, psrr |
-| Ripple rejection | 1 MHz, 1.5 V, 1 mA | 26.1 (ff) | 27.8 | 34.7 | dB | signoff and make mismatch, psrr |
-| Overshoot after an input sag to 1.2 V | 1 mA and 10 uA, return at 60 mV/us, ripple on | 1.1 | 1.1, 15.0 | 31.5 (ss, 10 uA) | mV | signoff, sag |
-| Power-on overshoot | 1 ms VIN ramp, EN tied to VIN, 1 mA | 0.07 | 0.66 | 2.8 (ff) | mV | signoff, sag |
-| Wake peak at no load | first wake | | 1.244 | | V | `signoff sim` of iq with waveforms, tt only |
-| Quiescent current | no load | 7.9 (ss) | 13.05 | 20.2 (ff) | uA | `signoff sim` iq (tt) and make mismatch, iq |
+| Wake-up to 1% at 1 mA | worst of six wakes, from power-down and after sleeps of 1 to 10 us | 0.49 | 2.07 | 4.03 (ss) | us | signoff and make mismatch, wakeup |
+| Lag error where WAKE falls | every wake | -12.5 | 12.6 to 23.1 | 54.3 (ff) | mV | signoff and make mismatch, wakeup |
+| Undershoot, 10 uA to 1 mA | worst of three steps | 23.1 | 42.3 | 54.8 (ss) | mV | signoff and make mismatch, load_step |
+| Release overshoot, 1 mA to 10 uA | first release | | 25.5 | | mV | make plots, release, tt only |
+| Release recovery to 1% | first release, 300 us at 10 uA after it | | 10.7 | | us | make plots, release, tt only |
+| Crossover at 10 uA | | 88 | 198 | 349 | kHz | signoff and make mismatch, loop_gain |
+| Crossover at 1 mA | | 927 | 1103 | 1245 | kHz | signoff and make mismatch, loop_gain |
+| Phase margin at 10 uA and 1 mA | | 54.1 (ss, 1 mA) | 70.7, 60.5 | 73.9 (ss, 10 uA) | degrees | signoff and make mismatch, loop_gain |
+| Phase margin of the extracted macro | 10 uA and 1 mA, FB opened at the pair's gates | 57.1 (ss, 1 mA) | 70.2, 60.2 | 72.5 (ss, 10 uA) | degrees | signoff/stringtrim_macro.toml, macro_loop |
+| GATE to FB capacitance | extracted macro | | 0.171 | | fF | signoff/stringtrim_macro.toml, macro_loop |
+| Ripple rejection | 10 kHz, 1.5 V, 1 mA | 48.0 (ss) | 57.8 | 60.2 | dB | signoff and make mismatch, psrr |
+| Ripple rejection | 1 MHz, 1.5 V, 1 mA | 22.8 (ff) | 23.7 | 25.8 | dB | signoff and make mismatch, psrr |
+| Overshoot after an input sag to 1.2 V | 1 mA and 10 uA, return at 60 mV/us, ripple on | 0.81 | 0.86, 19.3 | 27.8 (ss, 1 mA) | mV | signoff, sag |
+| Power-on overshoot | 1 ms VIN ramp, EN tied to VIN, 1 mA | 0.08 | 0.59 | 1.53 (ff) | mV | signoff, sag |
+| Wake peak at no load | first wake | | 1.232 | | V | signoff's iq deck at tt rerun with its start-up file and a peak measure |
+| Quiescent current | no load | 8.4 (ss) | 13.05 | 19.7 (ff) | uA | signoff iq (tt) and make mismatch, iq |
 | Power-down current | EN low | | | 16.3 (ff, 85 C) | nA | signoff, ipd |
-| Reference start | EN edges of 10 ns, 100 us and 1 ms, VIN ramps of 100 us and 1 ms | 0 | 0.75 | 0.89 (ss) | us | signoff and make mismatch, startup |
-| Reference current | into the amplifier's bias diode | 0.328 (ss) | 0.485 | 0.738 (ff) | uA | signoff/beta_ref.toml and make mismatch, startup |
-| Reference supply sensitivity | 1.5 to 1.9 V | | 2.07 | 2.20 (ff) | %/V | signoff/beta_ref.toml, bias |
-| Model against transistors, undershoot | worst of three steps | 6.0 (tt) | | 12.3 (ss) | % | signoff, model |
+| Park time | EN low to GATE within 50 mV of VIN, regulating 1 mA before | 0.006 (ff) | 0.008 | 0.016 (ss) | us | signoff/power_down.toml, park |
+| Reference start | EN edges of 10 ns, 100 us and 1 ms, VIN ramps of 100 us and 1 ms | 0 | 0.76 | 0.94 (ss) | us | signoff and make mismatch, startup |
+| Reference current | into the amplifier's bias diode | 0.313 (ss) | 0.485 | 0.713 (ff) | uA | signoff/beta_ref.toml and make mismatch, startup |
+| Reference supply sensitivity | 1.5 to 1.9 V | | 2.07 | 2.21 (ff) | %/V | signoff/beta_ref.toml, bias |
+| Pass-to-replica ratio | 1 mA, 1.5 V in | 31.8 (ss) | 32.4 | 33.0 (ff) | | signoff/pass_fet.toml, ratio |
+| Model against transistors, undershoot | worst of three steps | 2.4 (tt) | | 14.1 (ss) | % | signoff, model |
 
 The specification sets the quiescent current at tt only (13.05 uA against 30, stretch 15) and the power-down current at ff only (16.3 nA against 200). The other corners of the quiescent current come from the 30 samples of `make mismatch`.
 
-Every row holds in all 30 mismatch samples at every corner (`make mismatch`, extracted core; the reference start from the rerun of its bench described in the design note on the startup bench's amplifier load). The wake at ss keeps 21% of margin at its worst sample and the ripple rejection 12 dB. The sag bench runs at the corners only. The wake row's stretch of 4 us at ss is met at the corner (3.92 us) but not in every sample (7.86 us at worst). A VIN ramp has the reference running before VIN reaches 1.5 V, by 0.84 to 0.95 V in, so its start prints 0.
+`make mismatch` (extracted blocks, after the tap tree and preset changes) held every row in every sample except the reference start in two draws. In those draws at ss (samples 23 and 29) the VIN-ramp instance of the startup bench settles its reference at 0.313 and 0.319 uA, under the 0.32 uA floor of the bias window, so the bench prints its failing figure of 20 us for those two cases. The reference starts in both, by 0.92 V in. The window holds the corners and the mismatch spread with little margin at either end, and the miss stays in signoff/pending. The wake at ss keeps 60% of margin at its worst sample and the ripple rejection 12 dB. The sag bench runs at the corners only. The wake row's stretch of 4 us at ss is met at the corner (3.77 us) but not in every sample (4.03 us at worst). A VIN ramp has the reference running before VIN reaches 1.5 V, by 0.84 to 0.94 V in, so its start prints 0.
 
-The spread before trim has a sigma of 8.4 to 8.6 mV at the output over the corners. Most of it is the offset of the input pair, whose pfet_01v8_lvt devices have a threshold mismatch coefficient of 10.9 mV um. The trim leaves at most 0.86% of error over supply, load and temperature, against the 1.5% of the specification.
+The spread before trim has a sigma of 9.1 to 9.4 mV at the output over the corners. Most of it is the offset of the input pair, whose pfet_01v8_lvt devices have a threshold mismatch coefficient of 10.9 mV um. The trim leaves at most 0.53% of error over supply, load and temperature, against the 1.5% of the specification.
 
-A wake at no load or at 10 uA overshoots more than a wake at 1 mA: at tt the output peaks at 1.244 V with no load and at 1.2436 V at 10 uA (make review, wake_light), and the small load bleeds the overshoot slowly. The drawn amplifier's X net slows the sink's release at the end of the slew. This stays open in signoff/pending (see the design note on the no-load wake overshoot).
+A wake at no load or at 10 uA overshoots more than a wake at 1 mA: at tt the output peaks at 1.232 V with no load and at 1.2311 V at 10 uA (25.5 mV over its final level, review case wake_light), and the small load bleeds the overshoot slowly. The drawn amplifier's X net slows the sink's release at the end of the slew. The plan's 18 mV is not met, and this stays open in signoff/pending (see the design note on the no-load wake overshoot).
 
 ## Supply rejection
 
-The first stage's cascoded mirrors and the stiff reference leave the loop to set the rejection up to about 30 kHz. Above that the loop gain falls, and from 100 kHz to 1 MHz the rejection is set by wiring capacitance from VIN into FB, mostly trim_string's drawn n-wells beside FB, so it reaches only 26.1 to 31.0 dB at 1 MHz against the plan's 30 dB (see the design note on supply rejection of the extracted core). The plot shows the extracted core at each corner beside the Verilog-A model (`make model`, stringtrim/model_record.py). The model agrees within 4 dB up to 10 kHz and reads high above it, because its ripple currents are fitted at 10 kHz.
+The first stage's cascoded mirrors and the stiff reference leave the loop to set the rejection up to about 30 kHz. Above that the loop gain falls, and from 100 kHz to 1 MHz the rejection is set by wiring capacitance from VIN into FB, mostly trim_string's drawn n-wells beside FB, so it reaches only 22.8 to 25.8 dB at 1 MHz against the plan's 30 dB (see the design note on supply rejection of the extracted core). That is 3 to 4 dB less than before the tap tree and feed-forward changes, a loss not yet analysed. The plot shows the extracted blocks at each corner beside the Verilog-A model (`make model`, stringtrim/model_record.py). The model agrees within 4 dB up to 10 kHz and reads high above it, because its ripple currents are fitted at 10 kHz.
 
 ![Ripple rejection](plots/ripple_rejection.png)
 
@@ -81,19 +85,19 @@ The first stage's cascoded mirrors and the stiff reference leave the loop to set
 
 The load_step bench steps 10 uA to 1 mA from a settled 10 uA, and again 5 us and 30 us after a release. The step 5 us after a release is the worst at every corner, because the output is still bleeding its release overshoot down through 10 uA when the load returns.
 
-After a release to 10 uA the output overshoots by 26.2 mV at tt. Only the 10 uA load and the string's 1 uA discharge the 10 nF, so the output falls at about 1.1 mV/us. It stays within 1% of its settled level from 11.2 us after the release, and within 10 mV from 13.1 us. These figures come from `make plots`, which runs a copy of load_step held at 10 uA for 300 us after its first release, at tt on the extracted core.
+After a release to 10 uA the output overshoots by 25.5 mV at tt. Only the 10 uA load and the string's 1 uA discharge the 10 nF, so the output falls at about 1.1 mV/us. It stays within 1% of its settled level from 10.7 us after the release, and within 10 mV from 12.5 us. These figures come from `make plots`, which runs a copy of load_step held at 10 uA for 300 us after its first release, at tt on the extracted blocks.
 
 ![Release](plots/release.png)
 
 ## Line step
 
-The input steps between 1.5 and 1.9 V with 10 us edges, at 1 mA and then at 10 uA (`make plots`, benches/line_step.sp, tt, extracted core). The settled output moves by 0.21 mV at 1 mA and 0.06 mV at 10 uA over the 0.4 V step, under 0.02% of 1.2 V, against 3.1 and 2.6 mV before the first stage was cascoded. Each edge moves the output by at most 1.5 mV before the loop follows.
+The input steps between 1.5 and 1.9 V with 10 us edges, at 1 mA and then at 10 uA (`make plots`, benches/line_step.sp, tt, extracted blocks). The settled output moves by 0.21 mV at 1 mA and 0.06 mV at 10 uA over the 0.4 V step, under 0.02% of 1.2 V, against 3.1 and 2.6 mV before the first stage was cascoded. Each edge moves the output by at most 2.1 mV before the loop follows.
 
 ![Line step](plots/line_step.png)
 
 ## Trim
 
-The trim program measures the output at code 8, 27 C and 1.8 V in, picks the code from the designed tap table and applies it. Each of the 30 fixed-seed samples at each corner is trimmed at 27 C and then measured at the corner's temperature over 1.5 to 1.9 V and 10 uA to 1 mA (`signoff sim signoff/stringtrim_ldo.toml trim --corner tt,ss,ff --samples 30`, drawn by `make plots`, extracted core).
+The trim program measures the output at code 8, 27 C and 1.8 V in, picks the code from the designed tap table and applies it. Each of the 30 fixed-seed samples at each corner is trimmed at 27 C and then measured at the corner's temperature over 1.5 to 1.9 V and 10 uA to 1 mA (`signoff sim signoff/stringtrim_ldo.toml trim --corner tt,ss,ff --samples 30`, drawn by `make plots`, extracted blocks).
 
 ![Trimmed and untrimmed output](plots/trim_spread.png)
 
@@ -146,7 +150,7 @@ The blocks fill 59% of the macro. The lag capacitor, six 30 um MIM units with LA
 
 ## Plots
 
-Drawn by `make plots` (stringtrim/plots.py) from the wakeup, load_step and loop_gain benches at tt on the extracted core, and by layout/picture.py from the GDS. The wake plot shows the first wake from a long power-down and the re-wake after a 1 us sleep.
+Drawn by `make plots` (stringtrim/plots.py) from the wakeup, load_step and loop_gain benches at tt on the extracted blocks, and by layout/picture.py from the GDS. The wake plot shows the first wake from a long power-down and the re-wake after a 1 us sleep.
 
 ![Wake-up](plots/wakeup.png)
 

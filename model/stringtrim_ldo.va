@@ -189,6 +189,8 @@ module stringtrim_ldo_model(VIN, VSS, VOUT, VREF, EN, TRIM0, TRIM1, TRIM2, TRIM3
 
     // PASS DEVICE
     vp = (vsg - vt_pass + sigma_pass * vsd) / n_pass;
-    I(VIN, VOUT) <+ is_pass * ekv(vp, 0, vsd, ut) * (1 + lambda_pass * vsd);
+    // The fit can take lambda to zero. A floor of 1 nS, the order of the array's off-state conductance, keeps VOUT
+    // from hanging on the pass alone once GATE is parked, where the solver otherwise lost VIN's branch.
+    I(VIN, VOUT) <+ is_pass * ekv(vp, 0, vsd, ut) * (1 + lambda_pass * vsd) + 1n * vsd;
   end
 endmodule

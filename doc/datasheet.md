@@ -77,7 +77,7 @@ A wake at no load or at 10 uA overshoots more than a wake at 1 mA: at tt the out
 
 ## Supply rejection
 
-The first stage's cascoded mirrors and the stiff reference leave the loop to set the rejection up to about 30 kHz. Above that the loop gain falls, and from 100 kHz to 1 MHz the rejection is set by wiring capacitance from VIN into FB, mostly trim_string's drawn n-wells beside FB, so it reaches only 22.8 to 25.8 dB at 1 MHz against the plan's 30 dB (see the design note on supply rejection of the extracted core). That is 3 to 4 dB less than before the tap tree and feed-forward changes, a loss not yet analysed. The plot shows the extracted blocks at each corner beside the Verilog-A model (`make model`, stringtrim/model_record.py). The model agrees within 4 dB up to 10 kHz and reads high above it, because its ripple currents are fitted at 10 kHz.
+The first stage's cascoded mirrors and the stiff reference leave the loop to set the rejection up to about 30 kHz. Above that the loop gain falls, and from 100 kHz to 1 MHz the rejection is set by wiring capacitance from VIN into FB, mostly trim_string's drawn n-wells beside FB, so it reaches only 22.8 to 25.8 dB at 1 MHz against the plan's 30 dB (see the design note on supply rejection of the extracted core). That is 3 to 4 dB less than before the tap tree and feed-forward changes, a loss not yet analysed. The plot shows the extracted blocks at each corner beside the Verilog-A model (`make model`, stringtrim/model_record.py). The model agrees within 4.4 dB up to 10 kHz and reads high above it, because its ripple currents are fitted at 10 kHz.
 
 ![Ripple rejection](plots/ripple_rejection.png)
 
@@ -107,13 +107,13 @@ The Verilog-A model (model/stringtrim_ldo.va, compiled by OpenVAF) carries the l
 
 | Corner | Undershoot, model (mV) | Undershoot, transistors (mV) | Worst error (%) | Worst wake, model (us) | Worst wake, transistors (us) | Margin at 10 uA, model and transistors (degrees) | Margin at 1 mA, model and transistors (degrees) |
 |---|---|---|---|---|---|---|---|
-| tt | 28.7, 42.7, 27.8 | 29.9, 45.4, 28.6 | 6.0 | 2.05 | 1.89 | 71.6, 68.7 | 62.7, 61.1 |
-| ss | 32.2, 40.8, 31.2 | 34.4, 44.0, 35.5 | 12.3 | 5.00 | 3.92 | 76.2, 73.5 | 58.1, 56.9 |
-| ff | 26.0, 41.6, 25.8 | 27.2, 44.5, 26.9 | 6.7 | 2.37 | 2.13 | 68.7, 65.4 | 64.6, 62.8 |
+| tt | 27.6, 40.2, 26.8 | 28.4, 42.3, 27.4 | 4.8 | 2.11 | 2.07 | 73.1, 70.7 | 62.4, 60.5 |
+| ss | 32.6, 42.2, 32.6 | 34.5, 45.1, 38.0 | 14.1 | 3.66 | 3.77 | 74.9, 72.7 | 58.8, 57.3 |
+| ff | 25.0, 39.3, 24.8 | 25.9, 41.5, 25.7 | 5.4 | 2.07 | 1.75 | 70.0, 67.4 | 64.8, 62.9 |
 
-The undershoots are those of the three steps of load_step, from the model bench. The wake and the margins come from `make model`, which runs the transistors' wakeup and loop_gain benches through `signoff sim` on the extracted core beside the model. The model meets the specification's 15% at every corner. It misses the plan's 10% at ss on the step 30 us after a release (12.3%), which the design note on the model explains, and that budget stays in signoff/pending. The phase margins agree within 3.3 degrees. The wake, a large-signal sequence of the reference start, the detector, the ceiling, the preset and the sink limit, agrees only roughly: the worst of six wakes is 8% long at tt, 28% long at ss and 11% long at ff. We read the shape of a wake from the model, not its time to 1%.
+The undershoots are those of the three steps of load_step, from the model bench. The wake and the margins come from `make model`, which runs the transistors' wakeup and loop_gain benches through `signoff sim` on the extracted blocks beside the model. The model meets the specification's 15% at every corner. It misses the plan's 10% at ss on the step 30 us after a release (14.1%), which the design note on the model explains, and that budget stays in signoff/pending. The phase margins agree within 2.6 degrees. The wake, a large-signal sequence of the reference start, the detector, the ceiling, the preset and the sink limit, agrees within 2% at tt, 3% at ss (short) and 18% at ff (long). We still read the shape of a wake from the model rather than its time to 1%.
 
-The model carries two records that are too long for CI: the ripple rejection from 100 Hz to 10 MHz beside the extracted core (in the section on supply rejection), and a duty cycle of 1 ms at tt, EN high for 100 us in every 250 us with 1 mA drawn while awake. The input current shows the wake ramp, the 1 mA load and the idle, and the output between wakes falls slowly through the string and the 10 nF. The first wake from a long power-down settles in 2.07 us and each later wake in 0.50 us (model, tt).
+The model carries two records that are too long for CI: the ripple rejection from 100 Hz to 10 MHz beside the extracted blocks (in the section on supply rejection), and a duty cycle of 1 ms at tt, EN high for 100 us in every 250 us with 1 mA drawn while awake. The input current shows the wake ramp, the 1 mA load and the idle, and the output between wakes falls slowly through the string and the 10 nF. The first wake from a long power-down settles in 1.68 us and each later wake in 0.50 us (model, tt).
 
 ![Duty cycle, model](plots/model_duty_cycle.png)
 

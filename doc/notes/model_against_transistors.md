@@ -48,3 +48,7 @@ The cascoded first stage, the sink-copy preset and the lag ceiling broke two fit
 | ff | 25.95 / 27.16 | 41.58 / 44.54 | 25.80 / 26.92 | 6.65% |
 
 All three corners meet the specification's 15%, and tt and ff the 10% budget (tt misses the 5% of the first section with 6.00%). The 30 us return at ss misses it with 12.27%, and gave 12.01% with the rest law fitted over the whole range (model bench, ss, before the GATE limit). In that run's waveforms GATE sits within 10 mV of VIN from 263 us, through the bleed-down after the release, and the model's X climbs out of it faster, 2 mV over the transistors' at 269 us and 12 mV at 281 us. The model's pass gate therefore leaves VIN early: at 285 us GATE is at 0.58 V in the model and 1.04 V in the transistors. The model has no law of its own for X while GATE is at VIN, and that is the part still missing.
+
+## Parked pass with no output conductance
+
+After the tap tree and feed-forward changes, `make model` stopped in the model's wake record at tt: at 30 us, as EN fell for the first sleep, ngspice reported a timestep too small on VIN's source branch and the run ended there. The fit had taken the pass device's channel-length term to its bound of zero, so once the park switch lifted GATE the model's VOUT hung on nothing but the string and the larger feed-forward capacitor, and the solver lost the VIN branch. The same deck ran with that term at 0.01 per volt, or with the feed-forward capacitor at its old size. The pass device in the model now carries a floor of 1 nS, the order of the array's off-state conductance, and every record runs: the worst wake of six is 2.11 against 2.07 us at tt, 3.66 against 3.77 us at ss and 2.07 against 1.75 us at ff (`make model`, extracted blocks).

@@ -122,7 +122,7 @@ The model carries two records that are too long for CI: the ripple rejection fro
 The macro is 335.6 by 187.3 um (62,845 um2), drawn by layout/stringtrim_ldo.py from the five blocks that their own scripts in layout/ draw from the kit's Magic device generators (`make gds`). Magic's `lef write` gives its LEF. The macro passes DRC (the kit's KLayout deck and Magic), LVS against cells/stringtrim_ldo.spice over the five block netlists, and signoff's lef check in signoff/stringtrim_macro.toml.
 
 - error_amp brings every signal up its met4 columns to its top edge, so the other blocks stand around that edge. A channel of met3 tracks over it carries IBIAS, ENO and ENB west to beta_ref and FB east to trim_string.
-- pass_fet sits over the amplifier with its GATE end over the amplifier's GATE column, and power_down beside that end. GATE is under 10 um of top-level wire.
+- pass_fet sits over the amplifier with its GATE end over the amplifier's GATE column, and power_down beside that end. GATE's column runs on up through the amplifier, 74 um past its old end, and then about 12 um to the two blocks, crossing the amplifier's met3 tracks. Over the amplifier it runs beside the LAG column for 22 um, which the lag capacitor holds still, and then alone.
 - trim_string stands east of the amplifier, turned half a turn, with its FB line level with the FB track, so FB leaves the amplifier 25 um east of GATE and runs about 45 um to the string. GATE and FB never run side by side, and the extracted macro holds 0.171 fF between them.
 - beta_ref stands west of the amplifier with its top edge level with the amplifier's, so IBIAS runs about 200 um in the channel. IBIAS is a current into the amplifier's bias diode, so its wire adds capacitance only.
 - VSS and VIN run as two rings, VSS outside, each with met3 sides along the top and bottom and met4 sides up the west and east, so a signal crosses a ring on the other layer. The pass device's VIN strap runs straight out to the VIN pin, and four 2 um met4 fingers take its VOUT strap to the VOUT pins.

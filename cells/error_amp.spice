@@ -129,10 +129,10 @@ xpredn FEED FEED VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 
 * gate drive. It opens before the inverter stops the feed, so the copy never pulls the lag node down on its own as
 * WAKE falls.
 xpreset LAG WAKE FEED VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* In a sag to 1.2 V at ss, -20 C the nfet's body effect leaves it off with the lag node over 0.64 V, and X winds
-* the node up to 1.03 V. This lvt pfet joins the copy once the node passes about 0.75 V, so the two make a
-* transmission gate that holds the node at any input. Its gate is WAKEB, which rises late, while the feed too
-* is still on, so it can't pull the node down.
+* In a sag to 1.2 V at ss, -20 C the nfet's body effect leaves it off with the lag node over 0.64 V, and X wound
+* the node up to 1.03 V. This lvt pfet conducts there, so the two make a transmission gate and the node stays at
+* 0.62 to 0.64 V. Its gate is WAKEB, which rises late, while the feed too is still on, so it can't pull the node
+* down.
 xpresetp LAG WAKEB FEED VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * trips low, near 0.6 V
 xwakeinvn WAKEB WAKE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

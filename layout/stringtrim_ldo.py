@@ -168,7 +168,6 @@ ends["FB"].append(x)
 # GATE leaves pass_fet at its right end and power_down at its left end, and the amplifier's GATE column rises
 # between them, so GATE stays a few microns long and far from FB.
 gate_x = amplifier.ports["GATE"][1]
-pass_device.move(0, channel_top)
 pass_device.move(gate_x - 1.5 - (pass_device.x1 - pass_device.x0), channel_top)
 power.move(gate_x + 1.5, channel_top)
 gate_ends = []

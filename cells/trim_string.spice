@@ -45,87 +45,78 @@ xbottom8 bottom7 bottom8 VSS sky130_fd_pr__res_high_po w=0.35 l=57.47
 xbottom9 bottom8 bottom9 VSS sky130_fd_pr__res_high_po w=0.35 l=57.47
 xbottom10 bottom9 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=57.47
 
-* TRIM COMPLEMENTS
+* QUIET GATE RAIL
+* The tree gates sit on this rail rather than on VIN, because each selected switch's channel capacitance carries
+* its gate's ripple into the FB path, which the loop cannot reject above f_c. 850 kOhm and 1.19 pF put the pole
+* near 160 kHz. The drivers leak under 0.1 nA at ff 85 C, so the rail stays within 0.1 mV of VIN.
+* res_xhigh_po, since res_high_po would take 15 units of the string's length. ngspice drops its temperature
+* coefficient, which would move the pole by under 10% at either end of the range.
+xrail1 VIN rail1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=57.47 ; 424 kOhm, the string's unit length
+xrail2 rail1 quiet VSS sky130_fd_pr__res_xhigh_po w=0.35 l=57.47 ; two units, both ends at the foot
+xholdup1 VSS quiet VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; 7.9 fF/um2 inverted, 0.59 pF
+xholdup2 VSS quiet VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+
+* GATE DRIVERS
+* Each pin drives one inverter only, and a second inverter gives the true select, so the tree never sees a pin
+* and its gates carry the rail's ripple whatever drives TRIM.
 xinvert0n trim0b TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static
-xinvert0p trim0b TRIM0 VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; L 0.25 for leakage at ff 85 C
+xinvert0p trim0b TRIM0 quiet quiet sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; L 0.25 for leakage at ff 85 C, well on the rail
 xinvert1n trim1b TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xinvert1p trim1b TRIM1 VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinvert1p trim1b TRIM1 quiet quiet sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xinvert2n trim2b TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xinvert2p trim2b TRIM2 VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinvert2p trim2b TRIM2 quiet quiet sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xinvert3n trim3b TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xinvert3p trim3b TRIM3 VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinvert3p trim3b TRIM3 quiet quiet sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtrue0n trim0true trim0b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrue0p trim0true trim0b quiet quiet sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtrue1n trim1true trim1b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrue1p trim1true trim1b quiet quiet sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtrue2n trim2true trim2b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrue2p trim2true trim2b quiet quiet sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtrue3n trim3true trim3b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrue3p trim3true trim3b quiet quiet sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * TAP TREE
-* The nfet alone conducts at ss -20 C 1.5 V, where the pfet sees 0.6 V of Vsg. After a wake FB relaxes from its
-* capacitive ratio to its tap through four nfets in series, so each is lvt at four times the minimum width. The tree
-* then measures at most 29 kOhm over every code and 8 draws at ss, -20 C with 1.45 V on the gates.
+* nfets alone, so no VIN well sits on the FB path. They pass about 0.6 V with at least 1.45 V on their gates. After
+* a wake FB relaxes from its capacitive ratio to its tap through four in series, so each is lvt at four times the
+* minimum width, at most 33 kOhm over every code and 8 draws at ss, -20 C.
 * level 1, TRIM0
 xfirst0n0 tap0 trim0b first0 VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xfirst0p0 tap0 TRIM0 first0 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfirst0n1 tap1 TRIM0 first0 VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xfirst0p1 tap1 trim0b first0 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfirst0n1 tap1 trim0true first0 VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xfirst1n0 tap2 trim0b first1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xfirst1p0 tap2 TRIM0 first1 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfirst1n1 tap3 TRIM0 first1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xfirst1p1 tap3 trim0b first1 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfirst1n1 tap3 trim0true first1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xfirst2n0 tap4 trim0b first2 VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xfirst2p0 tap4 TRIM0 first2 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfirst2n1 tap5 TRIM0 first2 VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xfirst2p1 tap5 trim0b first2 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfirst2n1 tap5 trim0true first2 VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xfirst3n0 tap6 trim0b first3 VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xfirst3p0 tap6 TRIM0 first3 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfirst3n1 tap7 TRIM0 first3 VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xfirst3p1 tap7 trim0b first3 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfirst3n1 tap7 trim0true first3 VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xfirst4n0 tap8 trim0b first4 VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xfirst4p0 tap8 TRIM0 first4 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfirst4n1 tap9 TRIM0 first4 VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xfirst4p1 tap9 trim0b first4 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfirst4n1 tap9 trim0true first4 VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xfirst5n0 tap10 trim0b first5 VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xfirst5p0 tap10 TRIM0 first5 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfirst5n1 tap11 TRIM0 first5 VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xfirst5p1 tap11 trim0b first5 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfirst5n1 tap11 trim0true first5 VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xfirst6n0 tap12 trim0b first6 VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xfirst6p0 tap12 TRIM0 first6 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfirst6n1 tap13 TRIM0 first6 VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xfirst6p1 tap13 trim0b first6 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfirst6n1 tap13 trim0true first6 VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xfirst7n0 tap14 trim0b first7 VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xfirst7p0 tap14 TRIM0 first7 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfirst7n1 tap15 TRIM0 first7 VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xfirst7p1 tap15 trim0b first7 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfirst7n1 tap15 trim0true first7 VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * level 2, TRIM1
 xsecond0n0 first0 trim1b second0 VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xsecond0p0 first0 TRIM1 second0 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsecond0n1 first1 TRIM1 second0 VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xsecond0p1 first1 trim1b second0 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsecond0n1 first1 trim1true second0 VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xsecond1n0 first2 trim1b second1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xsecond1p0 first2 TRIM1 second1 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsecond1n1 first3 TRIM1 second1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xsecond1p1 first3 trim1b second1 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsecond1n1 first3 trim1true second1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xsecond2n0 first4 trim1b second2 VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xsecond2p0 first4 TRIM1 second2 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsecond2n1 first5 TRIM1 second2 VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xsecond2p1 first5 trim1b second2 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsecond2n1 first5 trim1true second2 VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xsecond3n0 first6 trim1b second3 VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xsecond3p0 first6 TRIM1 second3 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsecond3n1 first7 TRIM1 second3 VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xsecond3p1 first7 trim1b second3 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsecond3n1 first7 trim1true second3 VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * level 3, TRIM2
 xthird0n0 second0 trim2b third0 VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xthird0p0 second0 TRIM2 third0 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xthird0n1 second1 TRIM2 third0 VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xthird0p1 second1 trim2b third0 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xthird0n1 second1 trim2true third0 VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xthird1n0 second2 trim2b third1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xthird1p0 second2 TRIM2 third1 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xthird1n1 second3 TRIM2 third1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xthird1p1 second3 trim2b third1 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xthird1n1 second3 trim2true third1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * level 4, TRIM3
 xfourth0n0 third0 trim3b FB VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xfourth0p0 third0 TRIM3 FB VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfourth0n1 third1 TRIM3 FB VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xfourth0p1 third1 trim3b FB VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfourth0n1 third1 trim3true FB VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * FEED-FORWARD
 * The shunt MIM sets most of the capacitive ratio, so it tracks over the cap corners where the pair gate moves the other way

@@ -2,7 +2,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from tracks import device, label, place, rect, shapes, via, wire, write  # noqa: E402
+from tracks import device, label, place, rect, shapes, snap, via, wire, write  # noqa: E402
 
 import gdstk  # noqa: E402
 
@@ -17,15 +17,17 @@ STACK = [device(library, f"res_high_po_w0p35_l{length}") for length in SEGMENT_L
 STACK.append(device(library, "res_high_po_w0p69_l1p18"))
 NFET = device(library, "nfet_w0p42_l0p15_gate_bottom")
 TREE_NFET = device(library, "nfet_lvt_w1p68_l0p15_gate_bottom")
-PFET = device(library, "pfet_w0p42_l0p15_gate_top")
 INVERTER_PFET = device(library, "pfet_w0p84_l0p25_gate_top")
+RAIL = device(library, "res_xhigh_po_w0p35_l57p47_x2")
+HOLDUP = device(library, "nfet_w15_l5")
 FEEDFORWARD = device(library, "mim_w19p5_l19p5")
 SHUNT = device(library, "mim_w13p5_l13p5")
 
 # PITCHES (um)
-SHARED = 1.58    # tree columns, guard rings of neighbours coincide
-APART = 3.5      # inverter columns, wells and implants kept apart
+SHARED = 1.58    # NMOS columns, guard rings of neighbours coincide
+SHARED_P = 1.68  # inverter PMOS columns, one well on the quiet rail
 GAP = 0.4        # between resistor cells, implants kept apart
+APART = 1.0      # between the rail's devices and the string
 TRACK = 0.85     # met3 tracks, as wide as their via pads
 TRACK_WIDTH = 0.5
 PIN = 0.115      # via pad centre beyond the source and drain strip
@@ -61,7 +63,9 @@ def mos(cell, x, y, gate_side):
     for pin in (left, right, gate):
         via(top, *pin, "met1", "met2")
     ring = [b for b in shapes(reference, "li") if b[2] - b[0] < 0.2 and b[3] - b[1] > 1]
-    return {"left": left, "right": right, "gate": gate, "ring": (min(ring)[0], max(ring)[2])}
+    strips = [b for b in shapes(reference, "li") if x < b[0] and b[2] - b[0] < 0.2 and b[3] - b[1] < 2]
+    strip = min(strips, default=None)
+    return {"left": left, "right": right, "gate": gate, "ring": (min(ring)[0], max(ring)[2]), "source": strip}
 
 
 def tracks(intervals, first, step):
@@ -97,15 +101,18 @@ for level, count in enumerate([8, 4, 2, 1]):
         muxes.append((level, inputs, out))
 bits = [f"TRIM{b}" for b in range(4)]
 complements = [f"trim{b}b" for b in range(4)]
+trues = [f"trim{b}true" for b in range(4)]
 
+# Gate drivers: the four pin inverters, then the four that give the true selects.
 trim_x = [-2.0 - TRACK * (3 - b) for b in range(4)]
-inverter_x = [APART * i for i in range(4)]
-column_x = [APART * 4 + SHARED * c for c in range(2 * len(muxes))]
+driver_n_x = [-0.7 + SHARED * i for i in range(8)]
+driver_p_x = [-0.7 + SHARED_P * i for i in range(8)]
+column_x = [14.0 + SHARED * c for c in range(2 * len(muxes))]
 right_edge = column_x[-1] + size(TREE_NFET)[0] / 2
-link_x = (inverter_x[-1] + column_x[0]) / 2 - 0.4
+link_x = 12.65
 
 # Rows and channels, from the bottom: VSS rail, NMOS gates, NMOS row, source-drain channel, PMOS row,
-# PMOS gates, VIN rail.
+# PMOS gates, quiet rail.
 sd_count = 9
 y_vss = 0.0
 lower_first = y_vss + 1.2
@@ -113,97 +120,99 @@ y_n = lower_first + TRACK * 7 + 1.6
 sd_first = y_n + 1.6
 y_p = sd_first + TRACK * (sd_count - 1) + 1.7
 upper_first = y_p + 1.9
-y_vin = upper_first + TRACK * 7 + 1.2
+y_quiet = upper_first + TRACK * 7 + 1.2
 
-n_pins, p_pins = [], []
-for i, x in enumerate(inverter_x):
-    n_pins.append(mos(NFET, x, y_n, -1))
-    p_pins.append(mos(INVERTER_PFET, x, y_p, +1))
-for x in column_x:
-    n_pins.append(mos(TREE_NFET, x, y_n, -1))
-    p_pins.append(mos(PFET, x, y_p, +1))
+driver_n = [mos(NFET, x, y_n, -1) for x in driver_n_x]
+driver_p = [mos(INVERTER_PFET, x, y_p, +1) for x in driver_p_x]
+tree = [mos(TREE_NFET, x, y_n, -1) for x in column_x]
 
-# Nets of each line: the source-drain lines of the muxes run from the NMOS pin to the PMOS pin.
+# Nets of each line: the source-drain lines of the muxes run up from the NMOS pin to their track, those of the
+# taps and FB on to the PMOS row and beyond.
 sd_nets, lower_nets, upper_nets = {}, {}, {}
-tap_lines = {}
+tap_lines, stops = {}, []
 for m, (level, (in0, in1), out) in enumerate(muxes):
-    a, b = 4 + 2 * m, 5 + 2 * m
-    sel, selb = bits[level], complements[level]
+    a, b = 2 * m, 2 * m + 1
     for column, (left, right) in ((a, (in0, out)), (b, (out, in1))):
         for side, net in (("left", left), ("right", right)):
-            x = n_pins[column][side][0]
-            vline("met2", x, y_n, y_p)
+            x = tree[column][side][0]
             if net.startswith("tap"):
                 tap_lines[net] = x
-            else:
+                vline("met2", x, y_n, y_p)
+            elif net == "FB":
+                vline("met2", x, y_n, y_p)
                 sd_nets.setdefault(net, []).append(x)
-    lower_nets.setdefault(selb, []).append(column_x[a - 4])
-    lower_nets.setdefault(sel, []).append(column_x[b - 4])
-    upper_nets.setdefault(sel, []).append(column_x[a - 4])
-    upper_nets.setdefault(selb, []).append(column_x[b - 4])
+            else:
+                stops.append((net, x))
+                sd_nets.setdefault(net, []).append(x)
+    lower_nets.setdefault(complements[level], []).append(column_x[a])
+    lower_nets.setdefault(trues[level], []).append(column_x[b])
 
-# Inverters: drain on the left strip, source on the right.
+# Drivers: drain on the left strip, source on the right. Pin inverters take TRIM and give trimNb, the others take
+# trimNb and give trimNtrue. Their drains join on a met2 jog, off the tree's tracks.
 for b in range(4):
-    n, p = n_pins[b], p_pins[b]
-    sd_nets.setdefault(complements[b], []).extend([n["left"][0], p["left"][0]])
-    lower_nets.setdefault(complements[b], []).append(n["left"][0])
-    upper_nets.setdefault(complements[b], []).append(p["left"][0])
-    lower_nets.setdefault(bits[b], []).extend([n["gate"][0], trim_x[b]])
-    upper_nets.setdefault(bits[b], []).extend([p["gate"][0], trim_x[b]])
+    for column, gate, out in ((b, bits[b], complements[b]), (4 + b, complements[b], trues[b])):
+        n, p = driver_n[column], driver_p[column]
+        lower_nets.setdefault(out, []).append(n["left"][0])
+        lower_nets.setdefault(gate, []).append(n["gate"][0])
+        upper_nets.setdefault(gate, []).append(p["gate"][0])
+    upper_nets.setdefault(complements[b], []).append(driver_p[b]["left"][0])
+    lower_nets[bits[b]].append(trim_x[b])
+    upper_nets[bits[b]].append(trim_x[b])
 
 sd_rows, used = tracks({net: (min(xs), max(xs)) for net, xs in sd_nets.items()}, sd_first, TRACK)
 assert used <= sd_count, used
-lower_rows, _ = tracks({net: (min(xs), max(xs)) for net, xs in lower_nets.items()}, lower_first, TRACK)
-upper_rows, _ = tracks({net: (min(xs), max(xs)) for net, xs in upper_nets.items()}, upper_first, TRACK)
+lower_rows, used = tracks({net: (min(xs), max(xs)) for net, xs in lower_nets.items()}, lower_first, TRACK)
+assert used <= 8, used
+upper_rows, used = tracks({net: (min(xs), max(xs)) for net, xs in upper_nets.items()}, upper_first, TRACK)
+assert used <= 8, used
 # The lowest lower track sits farthest from the NMOS row, so the upper channel is mirrored to match.
 upper_rows = {net: 2 * upper_first + TRACK * 7 - y for net, y in upper_rows.items()}
 
 connect(sd_nets, sd_rows)
 connect(lower_nets, lower_rows)
 connect(upper_nets, upper_rows)
+for net, x in stops:
+    vline("met2", x, y_n, sd_rows[net])
 
-# gate lines
-for pins in n_pins[4:]:
-    x, y = pins["gate"]
-    net = next(net for net, xs in lower_nets.items() if x in xs)
-    vline("met2", x, lower_rows[net], y)
-for pins in p_pins[4:]:
-    x, y = pins["gate"]
-    net = next(net for net, xs in upper_nets.items() if x in xs)
-    vline("met2", x, y, upper_rows[net])
+# tree gate lines
+for m, (level, inputs, out) in enumerate(muxes):
+    for column, net in ((2 * m, complements[level]), (2 * m + 1, trues[level])):
+        x, y = tree[column]["gate"]
+        vline("met2", x, lower_rows[net], y)
 
-# inverter lines and trim inputs
+# driver lines, trim inputs and ring contacts
 for b in range(4):
-    n, p = n_pins[b], p_pins[b]
-    vline("met2", n["gate"][0], lower_rows[bits[b]], n["gate"][1])
-    vline("met2", p["gate"][0], p["gate"][1], upper_rows[bits[b]])
-    vline("met2", n["left"][0], lower_rows[complements[b]], sd_rows[complements[b]])
-    vline("met2", p["left"][0], sd_rows[complements[b]], upper_rows[complements[b]])
-    vline("met2", n["right"][0], y_vss, y_n)
-    via(top, n["right"][0], y_vss, "met2", "met3")
-    vline("met2", p["right"][0], y_p, y_vin)
-    via(top, p["right"][0], y_vin, "met2", "met3")
+    for column, gate, out in ((b, bits[b], complements[b]), (4 + b, complements[b], trues[b])):
+        n, p = driver_n[column], driver_p[column]
+        vline("met2", n["gate"][0], lower_rows[gate], n["gate"][1])
+        vline("met2", p["gate"][0], p["gate"][1], upper_rows[gate])
+        jog = (y_n + y_p) / 2
+        vline("met2", n["left"][0], lower_rows[out], jog)
+        hline("met2", jog, n["left"][0], p["left"][0])
+        vline("met2", p["left"][0], jog, upper_rows[out] if out in upper_rows else y_p)
     vline("met2", trim_x[b], lower_rows[bits[b]], upper_rows[bits[b]])
     label(top, bits[b], "met2", trim_x[b], (y_n + y_p) / 2)
+# Each driver's source strip joins its ring on li, the NMOS to VSS and the PMOS well to the quiet rail.
+for n, p in zip(driver_n, driver_p):
+    for pins, y in ((n, y_n), (p, y_p)):
+        strip = pins["source"]
+        y0 = max(strip[1], y - 0.4)
+        rect(top, "li", strip[0], y0, pins["ring"][1], y0 + 0.3)
+    vline("met2", n["right"][0], y_vss, y_n)
+    via(top, n["right"][0], y_vss, "met2", "met3")
+    vline("met2", p["right"][0], y_p, y_quiet)
+    via(top, p["right"][0], y_quiet, "met2", "met3")
 
 # rails
 rail_left, rail_right = trim_x[0] - 1.0, right_edge + 1.0
 hline("met3", y_vss, rail_left, rail_right, 0.8)
-hline("met3", y_vin, rail_left, rail_right, 0.8)
 label(top, "VSS", "met3", rail_left + 0.5, y_vss)
-label(top, "VIN", "met3", rail_left + 0.5, y_vin)
 
-# Guard rings: li bridges between rings that do not touch, VSS through the link line, VIN between inverters.
-for row, y in ((n_pins, y_n), (p_pins, y_p)):
-    for left, right in zip(row[:4], row[1:5]):
-        rect(top, "li", left["ring"][1] - 0.17, y - 0.2, right["ring"][0] + 0.17, y + 0.2)
-vline("met2", link_x, y_vss, y_vin)
+# guard rings, VSS through the link line
+rect(top, "li", driver_n[-1]["ring"][1] - 0.17, y_n - 0.2, tree[0]["ring"][0] + 0.17, y_n + 0.2)
+vline("met2", link_x, y_vss, y_quiet)
 via(top, link_x, y_vss, "met2", "met3")
 via(top, link_x, y_n, "li", "met2")
-vin_tie = (inverter_x[0] + inverter_x[1]) / 2
-via(top, vin_tie, y_p, "li", "met2")
-vline("met2", vin_tie, y_p, y_vin)
-via(top, vin_tie, y_vin, "met2", "met3")
 
 # STRING
 # Mirrored halves about the tap stack: D T B T B T B T B T B | stack | B T B T B T B T B T D,
@@ -212,11 +221,11 @@ unit_w, unit_h = size(UNITS)
 stack_w = max(max(size(cell)) for cell in STACK)
 stack_h = sum(min(size(cell)) + GAP for cell in STACK)
 tap_x = [0.0] * 16
-for m, (level, inputs, out) in enumerate(muxes[:8]):
-    tap_x[2 * m] = n_pins[4 + 2 * m]["left"][0]
-    tap_x[2 * m + 1] = n_pins[5 + 2 * m]["right"][0]
+for m in range(8):
+    tap_x[2 * m] = tree[2 * m]["left"][0]
+    tap_x[2 * m + 1] = tree[2 * m + 1]["right"][0]
 x_stack = (tap_x[0] + tap_x[15]) / 2
-y_tap_via = y_vin + 1.4
+y_tap_via = y_quiet + 1.4
 y_bottom = y_tap_via + 2.4
 y_units = y_bottom + unit_h / 2
 halves = {"L": place(top, UNITS, x_stack - stack_w / 2 - GAP - unit_w / 2, y_units),
@@ -347,7 +356,7 @@ shunt_top, shunt_bottom = plates(shunt)
 ff_top, ff_bottom = plates(feedforward)
 
 # FB from the last mux up to both top plates
-fb_x = n_pins[-2]["right"][0]
+fb_x = tree[-2]["right"][0]
 fb_via = y_bottom - 2.0
 vline("met2", fb_x, y_p, fb_via)
 via(top, fb_x, fb_via, "met2", "met4")
@@ -375,6 +384,70 @@ hline("met4", plate_y, (ring[0] + ring[2]) / 2, centre(shunt_bottom)[0], 0.5)
 # the tree's VSS link ends on the string's guard ring
 ring = min(b for b in shapes(halves["L"], "li") if b[3] - b[1] < 0.2)
 via(top, link_x, (ring[1] + ring[3]) / 2, "li", "met2")
-vline("met2", link_x, y_vin, (ring[1] + ring[3]) / 2)
+vline("met2", link_x, y_quiet, (ring[1] + ring[3]) / 2)
+
+# QUIET RAIL
+# The rail's resistor and capacitors stand west of the string. VIN enters only at the resistor's far unit, so no VIN
+# metal comes near the tree, the taps or FB.
+string_left = halves["L"].bounding_box()[0][0]
+rail_w = size(RAIL)[0]
+x_rail = string_left - APART - rail_w / 2
+rail = place(top, RAIL, x_rail, y_units)
+rail_ends = sorted(shapes(rail, "met1"), key=lambda b: (b[1], b[0]))
+vin_end, quiet_end = rail_ends[0], rail_ends[1]
+top_ends = rail_ends[2:]
+rect(top, "met1", min(b[0] for b in top_ends), top_ends[0][1], max(b[2] for b in top_ends), top_ends[0][3])
+
+holdup_w, holdup_h = size(HOLDUP)
+x_holdup = x_rail - rail_w / 2 - APART - holdup_w / 2
+pitch = holdup_h - 0.42
+holdups = [place(top, HOLDUP, x_holdup, y_bottom + holdup_h / 2 + k * pitch) for k in range(2)]
+
+# Each capacitor's source and drain strips join its ring, and the rings join the rail's and the string's, which
+# the link line ties to VSS.
+for reference in holdups:
+    uprights = sorted(b for b in shapes(reference, "li") if b[2] - b[0] < 0.2 and b[3] - b[1] > 10)
+    ring, strips = [uprights[0], uprights[-1]], uprights[1:-1]
+    y0, y1 = reference.origin[1] - 6.0, reference.origin[1] + 6.0
+    rect(top, "li", ring[0][0], y0, strips[0][2], y1)
+    rect(top, "li", strips[-1][0], y0, ring[-1][2], y1)
+rail_ring = sorted(b for b in shapes(rail, "li") if b[2] - b[0] < 0.2 and b[3] - b[1] > 10)
+string_ring = sorted(b for b in shapes(halves["L"], "li") if b[2] - b[0] < 0.2 and b[3] - b[1] > 10)
+holdup_ring = sorted(b for b in shapes(holdups[0], "li") if b[2] - b[0] < 0.2 and b[3] - b[1] > 10)
+y = holdups[0].origin[1]
+rect(top, "li", holdup_ring[-1][0], y - 0.2, rail_ring[0][2], y + 0.2)
+rect(top, "li", rail_ring[-1][0], y - 0.2, string_ring[0][2], y + 0.2)
+
+# The capacitors' gate line comes down to the rail midway between two of the drivers' source lines, whose vias sit
+# on the same rail.
+sources = sorted(p["right"][0] for p in driver_p)
+x_gate = snap(next((a + b) / 2 for a, b in zip(sources, sources[1:]) if b > x_holdup))
+gate_y = []
+for reference in holdups:
+    bars = [b for b in shapes(reference, "met1") if b[0] < x_gate < b[2]]
+    bar = min(bars, key=lambda b: b[1])
+    gate_y.append(centre(bar)[1])
+    via(top, x_gate, centre(bar)[1], "met1", "met2")
+vline("met2", x_gate, y_quiet, max(gate_y))
+via(top, x_gate, y_quiet, "met2", "met3")
+
+# The quiet end meets the nearest driver source line at its via on the rail. VIN runs out to the west edge.
+y_vin = y_tap_via
+x_quiet = snap(centre(quiet_end)[0])
+x_source = min(sources, key=lambda x: abs(x - x_quiet))
+y_end = snap(centre(quiet_end)[1])
+via(top, x_quiet, y_end, "met1", "met2")
+vline("met2", x_quiet, y_quiet + 0.9, y_end)
+hline("met2", y_quiet + 0.9, x_quiet, x_source)
+vline("met2", x_source, y_quiet, y_quiet + 0.9)
+x_vin = snap(centre(vin_end)[0])
+via(top, x_vin, y_end, "met1", "met2")
+vline("met2", x_vin, y_vin, y_end)
+via(top, x_vin, y_vin, "met2", "met3")
+hline("met3", y_vin, rail_left, x_vin, TRACK_WIDTH)
+label(top, "VIN", "met3", rail_left + 0.5, y_vin)
+
+quiet_xs = sources + [x_gate]
+hline("met3", y_quiet, min(quiet_xs) - 0.25, max(quiet_xs) + 0.25, 0.8)
 
 write(library, "trim_string")

@@ -109,7 +109,7 @@ driver_n_x = [-0.7 + SHARED * i for i in range(8)]
 driver_p_x = [-0.7 + SHARED_P * i for i in range(8)]
 column_x = [14.0 + SHARED * c for c in range(2 * len(muxes))]
 right_edge = column_x[-1] + size(TREE_NFET)[0] / 2
-link_x = 12.65
+link_x = 12.65  # VSS link, between the driver well and the tree
 
 # Rows and channels, from the bottom: VSS rail, NMOS gates, NMOS row, source-drain channel, PMOS row,
 # PMOS gates, quiet rail.

@@ -21,8 +21,10 @@ gmid:
 # design review cases, outside CI, one log per case in build/review, on the extracted core
 # classab, fb_sweep and startup_branch read device currents inside the drawn cells, so they run on the schematic.
 SCHEMATIC_CASES := classab:tt fb_sweep:tt fb_sweep:ss fb_sweep:ff startup_branch:tt startup_branch:ss startup_branch:ff
+# light-load wakes at every corner, cold and hot, from no load to 1 mA
+WAKE_CORNERS := tt,ss,ff,tt_cold,tt_hot,ss_hot,ff_cold
 REVIEW_CASES := \
-  poles:ss poles:ff wake_light:tt wake_light:ss release_returns:tt release_returns:ss \
+  poles:ss poles:ff release_returns:tt release_returns:ss \
   wakeup:ff_low_supply wakeup:ss_res_low wakeup:ff_res_high \
   loop_gain:ff_low_supply loop_gain:ss_res_low loop_gain:ff_res_high \
   startup:ff_low_supply startup:ss_res_low startup:ff_res_high ipd:ff_low_supply \
@@ -37,6 +39,8 @@ review: gds
 	printf '%s\n' $(SCHEMATIC_CASES) | tr ':' ' ' | xargs -P $(JOBS) -L 1 sh -c \
 	  'signoff sim review/review.toml $$0 --corner $$1 --schematic --out build/review/$$0_$$1 > build/review/$$0_$$1.log 2>&1 || echo "review case $$0 $$1 failed"'
 	signoff sim review/review.toml loop_gain --corner tt --at iload=0,1e-4 --out build/review/loop_gain_levels > build/review/loop_gain_levels.log 2>&1
+	signoff sim review/review.toml wake_light --corner $(WAKE_CORNERS) --at iload=0,1e-5,1e-4,1e-3 -j $(JOBS) \
+	  --out build/review/wake_light > build/review/wake_light.log 2>&1
 	grep -h "^[a-z_]* [a-z_]*[ :]" build/review/*.log
 
 # 30 fixed-seed mismatch samples at each corner where a row applies, outside CI

@@ -67,21 +67,20 @@ xpush XC PMIR VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.5
 xpushcas X VCP XC VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; gm/ID 17
 
 * LAG NETWORK
-* 375 kOhm and 10.9 pF set the mid-band gain and a lag zero near 39 kHz
+* 375 kOhm and 7.3 pF set the mid-band gain and a lag zero near 58 kHz
 xrlag1 X LAG1 VSS sky130_fd_pr__res_high_po w=0.35 l=80
 xrlag2 LAG1 LAG2 VSS sky130_fd_pr__res_high_po w=0.35 l=80
 xrlag3 LAG2 LAG3 VSS sky130_fd_pr__res_high_po w=0.35 l=80
 xrlag4 LAG3 LAG4 VSS sky130_fd_pr__res_high_po w=0.35 l=80
 xrlag5 LAG4 LAG5 VSS sky130_fd_pr__res_high_po w=0.35 l=80
-* six 30 um units, the largest that the kit draws, 10.9 pF
-* Six rather than nine units shorten the settling tail and raise the loop gain at 10 kHz for the wake and ripple rows
-* at ss, where some mismatch draws still miss both. The higher zero costs 2 to 4 degrees at 10 uA.
+* four 30 um units, the largest that the kit draws, 7.3 pF
+* After a wake the output settles through the lag doublet once the preset lets go, so fewer units shorten that tail.
+* Four rather than six units take a 1 mA wake at ss from 5.8 to 5.6 us with the preset at its light-load level, and
+* cost 3 to 4 degrees at 10 uA.
 xclag1 LAG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xclag2 LAG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xclag3 LAG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xclag4 LAG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xclag5 LAG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xclag6 LAG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * LAG HOLD
 * While EN is low this gate opens the lag network from the clamped X node, so the lag capacitor keeps its charge
@@ -111,9 +110,12 @@ xceilup WAKE CEIL VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 p
 xceiloff CEIL EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * LAG PRESET
-* While WAKE is high a tenth of the sink, fed about a tenth of its 31 uA full-load current, holds the lag node near
-* its 1 mA level, so the lag capacitor never winds up during a slew or a dropout. The follower from VBN still holds
-* it over the idle level while the first stage pulls X down after a release.
+* While WAKE is high a quarter of the sink, fed 4 uA, holds the lag node at the level of a 16 uA sink, so the lag
+* capacitor never winds up during a slew or a dropout. The follower from VBN still holds it over the idle level while
+* the first stage pulls X down after a release.
+* 16 uA lies between the idle sink and the 31 to 38 uA of 1 mA, since the output settles through the lag doublet
+* from whatever level the preset leaves. Preset at 1 mA, a wake at 10 uA kept the pass on for 2 us after the output
+* arrived and peaked 25 mV over its final level, with only the load to bleed it back.
 xpresw PRES WAKE VIN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * follower, a copy of the VBN replica, 0.5 uA at the idle level
 xpreup PRES VBN LAG VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -123,8 +125,8 @@ xprefeed2 FEEDD IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.1
 xprefeed3 FEEDD IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xprefeed4 FEEDD IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xprefeedsw FEED WAKEB FEEDD VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* copy of the sink, its W/10 and L, 2.7 uA at the 1 mA level at tt
-xpredn FEED FEED VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* copy of the sink, its W/4 and L, so the 2 uA that X drives into the lag node while it slews moves the level little
+xpredn FEED FEED VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * One lvt switch joins the copy to the lag node, since in a dropout at 1.2 V in an nfet_01v8 switch has too little
 * gate drive. It opens before the inverter stops the feed, so the copy never pulls the lag node down on its own as
 * WAKE falls.

@@ -21,7 +21,7 @@ module stringtrim_ldo_model(VIN, VSS, VOUT, VREF, EN, TRIM0, TRIM1, TRIM2, TRIM3
 
   // LAG NETWORK
   parameter real r_lag = 375k from (0:inf);
-  parameter real c_lag = 10.9p from (0:inf);
+  parameter real c_lag = 7.3p from (0:inf);
   parameter real t_detect = 0.8 from (0:1);       // share of the tail on one side where the detector trips
   parameter real x_ceiling = 0.65 from (0:inf);   // X where the lag ceiling raises WAKE
   parameter real v_ceiling = 10m from (0:inf);    // X swing per unit of its tanh

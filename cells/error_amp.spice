@@ -110,10 +110,10 @@ xceilup WAKE CEIL VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 p
 xceiloff CEIL EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * LAG PRESET
-* While WAKE is high a quarter of the sink, fed 4 uA, holds the lag node at the level of a 16 uA sink, so the lag
-* capacitor never winds up during a slew or a dropout. The follower from VBN still holds it over the idle level while
-* the first stage pulls X down after a release.
-* 16 uA lies between the idle sink and the 31 to 38 uA of 1 mA, since the output settles through the lag doublet
+* While WAKE is high a copy of the sink at W/3.3, fed 4 uA, holds the lag node at the level of a 13 uA sink, so the
+* lag capacitor never winds up during a slew or a dropout. The follower from VBN still holds it over the idle level
+* while the first stage pulls X down after a release.
+* 13 uA lies between the idle sink and the 31 to 38 uA of 1 mA, since the output settles through the lag doublet
 * from whatever level the preset leaves. Preset at 1 mA, a wake at 10 uA kept the pass on for 2 us after the output
 * arrived and peaked 25 mV over its final level, with only the load to bleed it back.
 xpresw PRES WAKE VIN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -125,8 +125,9 @@ xprefeed2 FEEDD IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.1
 xprefeed3 FEEDD IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xprefeed4 FEEDD IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xprefeedsw FEED WAKEB FEEDD VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* copy of the sink, its W/4 and L, so the 2 uA that X drives into the lag node while it slews moves the level little
-xpredn FEED FEED VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* copy of the sink at its L, wide so the 2 uA that X drives into the lag node while it slews moves the level little
+* W 6 rather than 5 because at W 5 a wake at no load at ss, 85 C peaked 12.9 mV over its final level, just outside 1%.
+xpredn FEED FEED VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * One lvt switch joins the copy to the lag node, since in a dropout at 1.2 V in an nfet_01v8 switch has too little
 * gate drive. It opens before the inverter stops the feed, so the copy never pulls the lag node down on its own as
 * WAKE falls.

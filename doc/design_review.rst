@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, again when the re-wake hold, the layout and the mismatch run changed it, a third time for the robust start, the supply rejection, the input sag and the whole macro, and a fourth time on the extracted core. Findings R1 to R15 and R19 come from those readings; R16 to R18 belong to the 10 mA mode, which is not built, and are not listed. C1 to C13 were found by measurement and are kept here with the same columns.
+The plan was reviewed before any circuit existed, again when the re-wake hold, the layout and the mismatch run changed it, a third time for the robust start, the supply rejection, the input sag and the whole macro, and a fourth time on the extracted core. Findings R1 to R15 and R19 come from those readings; R16 to R18 belong to the 10 mA mode, which is not built, and are not listed. C1 to C15 were found by measurement and are kept here with the same columns.
 
-Each row gives the failing case, its severity, the fix and the check that closes it, with the figure it gave on the current design. Rows and faults run in ``signoff run signoff/stringtrim_ldo.toml``, in the block configurations signoff/error_amp.toml, signoff/beta_ref.toml, signoff/trim_string.toml, signoff/pass_fet.toml and signoff/power_down.toml, or in the macro's configuration signoff/stringtrim_macro.toml. Review cases run with ``make review`` (configuration review/review.toml, outside CI). Unless a row says schematic or macro, a figure from signoff or from a run that names the tap tree and feed-forward changes (C12, C13) comes from the extracted blocks: all five drawn and extracted (capacitance only), wired by the top netlist. A figure from the extracted macro includes the wiring between blocks. The other figures of review cases and of the range crossings come from their runs on the previous netlist, the core extracted with pass_fet and power_down as schematics and estimated wire loads between blocks, and say so where they moved.
+Each row gives the failing case, its severity, the fix and the check that closes it, with the figure it gave on the current design. Rows and faults run in ``signoff run signoff/stringtrim_ldo.toml``, in the block configurations signoff/error_amp.toml, signoff/beta_ref.toml, signoff/trim_string.toml, signoff/pass_fet.toml and signoff/power_down.toml, or in the macro's configuration signoff/stringtrim_macro.toml. Review cases run with ``make review`` (configuration review/review.toml, outside CI). Unless a row says schematic or macro, a figure from signoff or from a run that names the quiet rail or the preset level (C14, C15) comes from the extracted blocks: all five drawn and extracted (capacitance only), wired by the top netlist. A figure from the extracted macro includes the wiring between blocks. The other figures of review cases and of the range crossings come from their runs on the previous netlist, the core extracted with pass_fet and power_down as schematics and estimated wire loads between blocks, and say so where they moved.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ Each row gives the failing case, its severity, the fix and the check that closes
      - high
      - N = 40, idle near 5 uA, every pole budgeted at both loads.
      - Row phase_margin at every corner. Review cases classab (tt, schematic) and loop_gain at no load and 100 uA (tt).
-     - Sink 3.66 to 30.8 uA and source 3.64 to 2.73 uA from no load to 1 mA (classab). Margin 58.9 degrees at no load (f_c 90 kHz) and 74.2 degrees at 100 uA (269 kHz). The worst row figure is 56.9 degrees (ss, 1 mA). See C6 for the spread under mismatch.
+     - Sink 3.66 to 30.8 uA and source 3.64 to 2.73 uA from no load to 1 mA (classab). Margin 58.9 degrees at no load (f_c 90 kHz) and 74.2 degrees at 100 uA (269 kHz). The worst row figure is 56.8 degrees (ss, 1 mA). See C6 for the spread under mismatch.
    * - R2
      - The pole budget could not give 45 degrees at ff 85 C with res low, and G_mid moves with the resistor corner.
      - high
@@ -37,8 +37,8 @@ Each row gives the failing case, its severity, the fix and the check that closes
      - The lag capacitor winds up during the wake slew and unwinds slowly.
      - high
      - A saturation detector holds the lag node near its idle level whenever an input device starves.
-     - Row wakeup at every corner. Review case wake_light (tt, ss).
-     - Worst wake at 1 mA 2.07, 3.77 and 1.75 us at tt, ss and ff. At 10 uA the wake overshoots 25.5, 24.3 and 27.4 mV at tt, ss and ff and is within 1% after 16.0, 17.2 and 17.1 us (review case wake_light, extracted blocks, after C12 and C13), against 38.0 and 17.6 mV at tt and ss before. The peak, 1.2311 V at tt, stays under the output rows' 1.236 V. Open, see C10.
+     - Row wakeup at every corner. Rows of the project's own wake_light_overshoot (at most 18 mV) and wake_light_settle (at most 10 us) at 10 uA at every corner. Review case wake_light at no load, 10 uA, 100 uA and 1 mA at every corner, cold and hot.
+     - Worst wake at 1 mA 3.71, 5.88 and 3.07 us at tt, ss and ff. At 10 uA the wake overshoots 8.4, 9.1 and 9.1 mV and is within 1% after 2.1, 3.5 and 1.7 us (signoff run after C15). See C10 and C15 for the review case.
    * - R5
      - The reference start-up branch conducts in power-down.
      - medium
@@ -50,25 +50,25 @@ Each row gives the failing case, its severity, the fix and the check that closes
      - medium
      - The model carries the class-AB law, sink and source tied to the idle current at balance and fitted at the idle and at the 1 mA sink, with its output conductance at GATE.
      - Row model_agreement (model bench, three load steps on the model and on the transistors) at every corner. ``make model`` for the wake and the phase margin.
-     - Worst error 6.0%, 12.3% and 6.7% at tt, ss and ff, against 15%, refitted for the new preset, the ceiling and the cascoded first stage. The plan's 10% at ss is missed on the step 30 us after a release and stays in signoff/pending. Margins agree within 3.3 degrees, and the worst wake within 28%. See the note on the model.
+     - Worst error 9.0%, 8.0% and 8.1% at tt, ss and ff (signoff run after C15), against 15% and the plan's 10%. Margins agree within 3.3 degrees, and the worst wake within 28%. See the note on the model.
    * - R7
      - Once error_amp is drawn, signoff simulates its extracted netlist, so a fault that patches only cells/error_amp.spice would change nothing there.
      - high
      - layout/error_amp.py takes each device's nets from cells/error_amp.spice, so a schematic patch reaches the drawn amplifier when the fault's build runs ``make gds``. The beta_ref and trim_string scripts draw their wiring by hand, so a fault there, like a slip in the drawing itself, patches the layout script.
      - Faults check of signoff/stringtrim_ldo.toml and signoff/error_amp.toml. ``make gds`` rather than ``make layout``, which would run the whole sign-off inside the fault's copy.
-     - lag_hold_enables_swapped is caught by phase_margin (-11.5 to 1.7 degrees over the corners and loads). pair_dummy_gate_on_inn, a layout fault, is caught by lvs; it draws a dummy of the pair's own well at TAIL with its gate on INN. lag_floor_on_vr is caught by undershoot_mismatch (85.4 mV at ss, against 54.8 mV without it). replica_four_units patches pass_fet's schematic, which layout/pass_fet.py draws from (R11). Figures from the signoff run after C12 and C13.
+     - lag_hold_enables_swapped is caught by phase_margin (-11.5 to 1.7 degrees over the corners and loads). pair_dummy_gate_on_inn, a layout fault, is caught by lvs; it draws a dummy of the pair's own well at TAIL with its gate on INN. lag_floor_on_vr is caught by undershoot_mismatch (88.7 mV at ss, against 57.6 mV without it). replica_four_units patches pass_fet's schematic, which layout/pass_fet.py draws from (R11). Figures from the signoff run after C15.
    * - R8
      - A MIM drawn with its bottom plate on LAG fails LVS, since the netlist takes the top plate first.
      - medium
      - Top plate on LAG, met3 bottom plate on VSS, as the pin order says.
      - Check lvs of signoff/error_amp.toml.
-     - LVS matches. The six lag MIM units extract as (LAG, VSS).
+     - LVS matches. The four lag MIM units extract as (LAG, VSS).
    * - R9
      - The undershoot's mismatch spread is seen only outside CI.
      - medium
      - A row of the project's own, load_step.undershoot_mv at most 80 mV at ss with 8 fixed-seed samples, and ``make mismatch`` with 30.
      - Row undershoot_mismatch in CI. ``make mismatch``.
-     - Worst of 8 samples 57.1 mV (ss, sample 6). See the table below for 30.
+     - Worst of 8 samples 57.6 mV (ss, sample 6). See the table below for 30.
    * - C1
      - A load step 5 to 50 us after a release finds the lag node wound down and undershoots about 140 mV.
      - high
@@ -122,7 +122,7 @@ Each row gives the failing case, its severity, the fix and the check that closes
      - high
      - Cascodes on xturn, xpush and xfeedr, a matched cascode on the PMOS mirror diode, the input pair in its own well at TAIL. The reference moves 2.1%/V. See the notes on the first stage's supply rejection and the reference's supply sensitivity.
      - Row ripple_rejection at every corner, row ripple_rejection_mismatch (8 samples at ss), row bias_supply_sensitivity of signoff/beta_ref.toml, ``make mismatch`` psrr, ``make model`` for the sweep to 10 MHz.
-     - 56.6, 50.7 and 54.9 dB at tt, ss and ff, worst of 8 samples at ss 49.4 dB. First stage 0.27, 0.30 and 0.50 mV/V at the input (schematic). Reference 2.07, 2.14 and 2.20 %/V (extracted beta_ref). At 1 MHz 26.5 dB at ff, short of the plan's 30 dB, see the pending list.
+     - 56.6, 50.7 and 54.9 dB at tt, ss and ff, worst of 8 samples at ss 49.4 dB. First stage 0.27, 0.30 and 0.50 mV/V at the input (schematic). Reference 2.07, 2.14 and 2.20 %/V (extracted beta_ref). At 1 MHz see C14.
    * - R10
      - In a dropout the lag node wound up where the detector could not see it, and the return from a sag to 1.2 V overshot 80 mV at tt and 88 mV at ff.
      - high
@@ -140,7 +140,7 @@ Each row gives the failing case, its severity, the fix and the check that closes
      - high
      - The top cell keeps GATE and FB apart: GATE rises from the amplifier's column straight to pass_fet's end, and FB leaves the amplifier 25 um east of it and runs east to the string, so the two never run side by side and no VSS track was needed between them. A row of the project's own on the whole extracted macro, with FB opened at the input pair's gates.
      - Row macro_phase_margin of signoff/stringtrim_macro.toml at every corner, which prints the GATE-to-FB capacitance.
-     - Margin on the extracted macro 70.2, 60.2 / 72.5, 57.1 / 66.6, 62.5 degrees at 10 uA and 1 mA at tt / ss / ff, within 0.8 degrees of the extracted blocks. GATE to FB 0.171 fF.
+     - Margin on the extracted macro 66.6, 59.7 / 67.6, 56.6 / 63.6, 62.0 degrees at 10 uA and 1 mA at tt / ss / ff, within 0.7 degrees of the extracted blocks (after C15). GATE to FB 0.171 fF.
    * - R13
      - Under mismatch 6 of 180 wakes at ss took over 10 us (worst 12.9 us), because the preset's fixed step over idle left the lag node about 120 mV from its 1 mA level.
      - medium
@@ -156,9 +156,9 @@ Each row gives the failing case, its severity, the fix and the check that closes
    * - C10
      - After the changes of C8, C9, R10 and R13 and the redraw, a wake at no load peaks at 1.244 V at tt and one at 10 uA at 1.2436 V, over the 1.236 V of the output rows for about 7 us (11 uA bleeds 10 nF at 1.1 mV/us).
      - medium
-     - None yet. The drawn X net's 41 fF slows the sink's release at the end of the slew. The iq bench reads its window 500 us after the edge. See the note on the no-load wake overshoot.
-     - Review case wake_light (tt, ss). Pending item wake_light_overshoot.
-     - Open. 25.5, 24.3 and 27.4 mV at tt, ss and ff in wake_light after C12 and C13 (38.0 and 17.6 mV at tt and ss before), within 1% after 16 to 17 us. The no-load wake at tt peaks at 1.232 V.
+     - The iq bench reads its window 500 us after the edge. The overshoot itself was first put down to the drawn X net's 41 fF, and C15 found and fixed its real cause. See the note on the no-load wake overshoot.
+     - Rows wake_light_overshoot and wake_light_settle. Review case wake_light.
+     - Closed by C15.
    * - C11
      - The first ``make mismatch`` with the start-up latch missed reference_startup in 15 of 90 samples, each on the 1 ms EN edge with ripple, printing 143 to 626 us. The open-loop amplifier load wound X up to the lag ceiling, and the WAKEB edge kicked IBIAS for about 10 ns.
      - medium
@@ -180,15 +180,76 @@ Each row gives the failing case, its severity, the fix and the check that closes
    * - R15
      - The tap tree reached megaohms at ss in held-out draws, so FB crept to its tap for tens of microseconds after a wake, and the capacitors fix FB's fast ratio while the code moves the resistive one.
      - high
-     - The tree as in C12. Wake and step rows at codes 0, 8 and 15 are not built yet.
-     - Row tree_resistance of signoff/trim_string.toml. Rows at codes 0 and 15 are listed as not built in signoff/pending.
-     - Tree as in C12. Open for the codes.
+     - The tree as in C12, of nfets alone since C14. Every wake and step row also runs at the ends of the trim range.
+     - Row tree_resistance of signoff/trim_string.toml. Rows of the project's own wakeup_codes and undershoot_codes (codes 0 and 15) at every corner, wakeup_mismatch (8 samples at ss) at codes 0, 8 and 15. ``make mismatch`` wakeup at the three codes.
+     - Worst wake 3.48 and 3.82 us at tt, 5.73 and 6.04 us at ss, 2.90 and 3.18 us at ff at codes 0 and 15, against 3.71, 5.88 and 3.07 us at code 8. Worst of 8 samples at ss 6.80, 6.96 and 7.09 us at codes 0, 8 and 15. Worst undershoot 50.4 mV (ss, code 15).
    * - R19
      - The tree's budget had taken the on-resistance at 1.5 V on the gates, where 1.45 V is the worst after the ripple.
      - medium
      - lvt switches at four times the minimum width, measured at 1.45 V.
      - Row tree_resistance at ss with 1.45 V on the gates.
-     - 28.7 kOhm at worst against 70.
+     - 32.8 kOhm at worst against 70, with the tree of nfets alone (C14).
+   * - C14
+     - The rejection at 1 MHz was 23.7, 24.5 and 23.2 dB at tt, ss and ff against the plan's 30 dB. With FB opened for AC, FB carried 0.041 of the input ripple at tt and 1 MHz and VOUT 0.0138: the selected switches' gates sat on inverter outputs powered from VIN, and their channel capacitance carried the ripple into the tree. f_c is near 1.1 MHz at 1 mA, so the loop cannot take it out.
+     - high
+     - A tap tree of nfets alone, each pin buffered by two inverters on a quiet rail fed from VIN through 850 kOhm and held by 1.19 pF. See the note on the tap tree's gate ripple.
+     - Row of the project's own ripple_rejection_1mhz (at least 30 dB at 1.5 V and 1 mA) at every corner. Row tree_resistance.
+     - 37.1, 34.1 and 38.3 dB at tt, ss and ff. FB carries 0.0114 of the ripple at tt and 1 MHz with FB opened.
+   * - C15
+     - With the preset holding the lag node at its 1 mA level while WAKE was high, a wake at 10 uA kept the pass on for about 2 us after the output arrived and peaked 25.5 mV over its final level at tt, within 1% only after 16 us. At ss the copy's level also followed the 2 uA that X drove into it through the lag resistor.
+     - high
+     - The sink copy at W 6 rather than W 2, fed the same 4 uA, so the preset holds the level of a 13 uA sink, between the idle and the full load, and X's current moves it little. Four lag MIM units rather than six. A 1 mA wake now settles from below through the lag doublet, so the specification's 4 us stretch at ss is missed (pending). See the note on the light-load wake.
+     - Rows wake_light_overshoot and wake_light_settle at every corner. Review case wake_light at no load, 10 uA, 100 uA and 1 mA at tt, ss, ff, tt at -20 and 85 C, ss at 85 C and ff at -20 C.
+     - See the wake_light review table below.
+
+Light-load wake
+---------------
+
+Review case wake_light after C15 (``make review``, extracted blocks): a wake from a long power-down at each load, overshoot over the final level in mV and time to 1% in us. The plan allows 18 mV and 10 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - No load
+     - 10 uA
+     - 100 uA
+     - 1 mA
+   * - tt
+     - 8.9, 2.1
+     - 8.4, 2.1
+     - 4.9, 2.2
+     - 0, 3.7
+   * - ss
+     - 9.7, 3.5
+     - 9.1, 3.5
+     - 4.4, 3.6
+     - 0, 5.9
+   * - ff
+     - 9.5, 1.7
+     - 9.1, 1.7
+     - 6.2, 1.7
+     - 0, 3.1
+   * - tt, -20 C
+     - 8.2, 2.1
+     - 7.7, 2.1
+     - 4.1, 2.1
+     - 0, 3.5
+   * - tt, 85 C
+     - 9.6, 2.3
+     - 9.1, 2.3
+     - 5.8, 2.4
+     - 0, 3.9
+   * - ss, 85 C
+     - 10.4, 3.3
+     - 9.9, 3.3
+     - 5.9, 3.4
+     - 0, 5.5
+   * - ff, -20 C
+     - 7.5, 1.6
+     - 7.1, 1.6
+     - 4.0, 1.6
+     - 0, 2.8
 
 Range crossings
 ---------------

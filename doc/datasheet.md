@@ -17,14 +17,14 @@ Code k sets the output error to -3.0% + 0.4% k, so code 0 is the lowest output, 
 
 ## Operation
 
-- The first stage is a pfet_01v8_lvt pair at 1 uA a side with three mirrors, so its output X swings within two Vdsat of either rail whatever FB is. A 375 kOhm and 10.9 pF lag network from X to VSS sets the mid-band gain.
+- The first stage is a pfet_01v8_lvt pair at 1 uA a side with three mirrors, so its output X swings within two Vdsat of either rail whatever FB is. A 375 kOhm and 7.3 pF lag network from X to VSS sets the mid-band gain.
 - The mirror outputs whose drains would follow VIN (xturn, xpush and the NMOS reference feed) are cascoded, and the PMOS mirror diode carries a matched cascode, so the first stage refers 0.3 to 0.5 mV of offset to its input per volt of VIN. The input pair sits in its own n-well tied to TAIL, which keeps the input ripple off the pair's gates.
 - X drives a Monticelli floating class-AB stage idling at 4 uA. Its sink current flows through the diode-connected replica in pass_fet, and the 40 pass units carry about 36 times that current (the ratio falls with VIN - VOUT, as the design note on the pass ratio explains).
 - A cascode gated by VBN limits the sink at wake to 240 uA at tt and 137 uA at ss, so the output ramps at 5 to 9 mA.
-- A saturation detector raises WAKE when either input device starves, and a small copy of the sink on X raises it too once X asks for three to seven times the full-load sink current, as in a dropout. While WAKE is high, a tenth-size copy of the sink fed a tenth of its full-load current holds the lag node at its 1 mA level, so the lag capacitor neither winds up at wake or in a dropout nor unwinds slowly after it. The copy joins the lag node through a transmission gate of lvt devices, which still conducts in a sag to 1.2 V in at ss, -20 C.
+- A saturation detector raises WAKE when either input device starves, and a small copy of the sink on X raises it too once X asks for three to seven times the full-load sink current, as in a dropout. While WAKE is high, a copy of the sink at W/3.3 fed 4 uA holds the lag node at the level of a 13 uA sink, between the idle and the 1 mA sink, so the lag capacitor neither winds up at wake or in a dropout nor leaves a light load's wake far from its level. A wake at 1 mA then settles the last few mV from below. The copy joins the lag node through a transmission gate of lvt devices, which still conducts in a sag to 1.2 V in at ss, -20 C.
 - A transmission gate in series with the lag resistor opens while EN is low, so the lag capacitor keeps its charge through a short sleep and the next wake starts from the operating level.
 - The beta-multiplier reference (0.49 uA at tt) has a cascode on each mirror and on its output, so its current moves about 2%/V with VIN. A start-up latch, set while EN is low and by a rising VIN while the core is off, injects until copies of the core current clear it. It starts the core on any EN edge or VIN ramp, and no branch of it conducts in power-down or once the core runs.
-- The string's tap tree uses nfet_01v8_lvt switches four times the minimum width beside the pfets, so FB reaches its tap within about 0.5 us after a fast move (the tree measures at most 28.7 kOhm over every code and 8 draws at ss). The feed-forward MIM across R_top is sized so that FB's fast ratio is about 0.57 against the string's 0.5, which lets the loop let go just before a fast return reaches its level.
+- The string's tap tree is nfet_01v8_lvt switches alone, four times the minimum width, so FB reaches its tap within about 0.5 us after a fast move (the tree measures at most 32.8 kOhm over every code and 8 draws at ss). Each TRIM pin drives two inverters that run from a quiet rail, fed from VIN through 850 kOhm and held by 1.19 pF, so the switches' gates carry little of the input ripple into FB. The feed-forward MIM across R_top is sized so that FB's fast ratio is about 0.57 against the string's 0.5, which lets the loop let go just before a fast return reaches its level.
 
 | Operating point at tt, 1.8 V (review case classab, schematic) | No load | 10 uA | 100 uA | 1 mA |
 |---|---|---|---|---|
@@ -73,11 +73,11 @@ The specification sets the quiescent current at tt only (13.05 uA against 30, st
 
 The spread before trim has a sigma of 9.1 to 9.4 mV at the output over the corners. Most of it is the offset of the input pair, whose pfet_01v8_lvt devices have a threshold mismatch coefficient of 10.9 mV um. The trim leaves at most 0.53% of error over supply, load and temperature, against the 1.5% of the specification.
 
-A wake at no load or at 10 uA overshoots more than a wake at 1 mA: at tt the output peaks at 1.232 V with no load and at 1.2311 V at 10 uA (25.5 mV over its final level, review case wake_light), and the small load bleeds the overshoot slowly. The drawn amplifier's X net slows the sink's release at the end of the slew. The plan's 18 mV is not met, and this stays open in signoff/pending (see the design note on the no-load wake overshoot).
+A wake at a light load overshoots by at most 10.4 mV over its final level and is within 1% after at most 3.5 us, from no load to 100 uA, at every corner and at -20 and 85 C (review case wake_light, `make review`). A 1 mA wake does not overshoot and settles the last few mV from below, in at most 5.9 us at ss. The lag preset sets both, since it holds the lag node between the light and the full load until the output arrives (see the design note on the light-load wake). The specification's 4 us stretch for the wake at ss is therefore missed, and stays in signoff/pending.
 
 ## Supply rejection
 
-The first stage's cascoded mirrors and the stiff reference leave the loop to set the rejection up to about 30 kHz. Above that the loop gain falls, and from 100 kHz to 1 MHz the rejection is set by wiring capacitance from VIN into FB, mostly trim_string's drawn n-wells beside FB, so it reaches only 22.8 to 25.8 dB at 1 MHz against the plan's 30 dB (see the design note on supply rejection of the extracted core). That is 3 to 4 dB less than before the tap tree and feed-forward changes, a loss not yet analysed. The plot shows the extracted blocks at each corner beside the Verilog-A model (`make model`, stringtrim/model_record.py). The model agrees within 4.4 dB up to 10 kHz and reads high above it, because its ripple currents are fitted at 10 kHz.
+The first stage's cascoded mirrors and the stiff reference leave the loop to set the rejection up to about 30 kHz. Above that the loop gain falls, and near f_c (about 1.1 MHz at 1 mA) the loop can no longer take out what reaches FB directly. The tap tree's gates therefore run from the quiet rail and no VIN well sits beside FB, and the rejection at 1 MHz is 34.1 to 38.3 dB over the corners (signoff run, row ripple_rejection_1mhz), against 23.2 to 24.5 dB with the gates on VIN (see the design note on the tap tree's gate ripple). The plot shows the extracted blocks at each corner beside the Verilog-A model (`make model`, stringtrim/model_record.py). The model agrees within 4.4 dB up to 10 kHz and reads high above it, because its ripple currents are fitted at 10 kHz.
 
 ![Ripple rejection](plots/ripple_rejection.png)
 
@@ -138,13 +138,13 @@ The macro is 335.6 by 187.3 um (62,845 um2), drawn by layout/stringtrim_ldo.py f
 
 | Block | Size (um) | Area (um2) | Matching | Own row (worst, extracted) |
 |---|---|---|---|---|
-| error_amp | 169.1 by 143.4 | 24240 | input pair in two rows, ABBA over BAAB in its own well at TAIL with a TAIL dummy at each end, each mirror beside its cascode | wake sink at least 125 uA: 138.1 uA at ss |
+| error_amp | 169.1 by 143.4 | 24240 | input pair in two rows, ABBA over BAAB in its own well at TAIL with a TAIL dummy at each end, each mirror beside its cascode | wake sink at least 125 uA: 137.4 uA at ss |
 | beta_ref | 73.6 by 72.4 | 5329 | the K = 4 units around xn1, interdigitated mirror | bias current 0.32 to 0.74 uA: 0.376 uA at ss; supply sensitivity at most 5%/V: 2.21%/V at ff |
-| trim_string | 70.4 by 95.3 | 6708 | R_top and R_bot units alternating, a dummy at each end | tap error within 0.1%: 0.018% at ff; tree at most 70 kOhm at ss: 28.7 kOhm at ss |
+| trim_string | 70.4 by 95.3 | 6708 | R_top and R_bot units alternating, a dummy at each end | tap error within 0.1%: 0.022% at ff; tree at most 70 kOhm at ss: 32.8 kOhm at ss |
 | pass_fet | 72.8 by 7.8 | 571 | one row, the replica at the centre and a dummy at each end | pass-to-replica ratio 25 to 40 at 1 mA and 1.5 V in: 31.8 at ss, 33.0 at ff |
 | power_down | 9.0 by 9.6 | 86 | | EN low to GATE within 50 mV of VIN, at most 0.5 us: 16 ns at ss |
 
-The blocks fill 59% of the macro. The lag capacitor, six 30 um MIM units with LAG on the top plate, takes almost half of error_amp. The figures come from `signoff run` on each block's configuration after the last change. The picture is drawn by layout/picture.py from build/layout/stringtrim_ldo.gds.
+The blocks fill 59% of the macro. The lag capacitor, four 30 um MIM units with LAG on the top plate, takes 65 by 63 um at the amplifier's west end. The figures come from `signoff run` on each block's configuration after the last change. The picture is drawn by layout/picture.py from build/layout/stringtrim_ldo.gds.
 
 ![Drawn macro](plots/layout.png)
 

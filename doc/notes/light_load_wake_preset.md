@@ -1,6 +1,6 @@
 # Light-load wake and the lag preset level
 
-While WAKE is high the lag preset holds the lag node at a fixed level, so the lag capacitor never winds up during the slew. That level now sits at a 16 uA sink, between the idle sink and the 31 to 38 uA of a 1 mA load: the sink copy is a quarter of the sink (W 5 um), fed 4 uA. The lag capacitor is four 30 um MIM units (7.3 pF), so the lag zero sits near 58 kHz.
+While WAKE is high the lag preset holds the lag node at a fixed level, so the lag capacitor never winds up during the slew. That level now sits at a 13 uA sink, between the idle sink and the 31 to 38 uA of a 1 mA load: the sink copy is W 6 um against the sink's 20 um, fed 4 uA. The lag capacitor is four 30 um MIM units (7.3 pF), so the lag zero sits near 58 kHz.
 
 ## What was seen
 
@@ -36,6 +36,19 @@ Each was run as the review case's decks at each corner with error_amp's extracte
 
 ## Fix and its cost
 
-- The copy is a quarter of the sink and the lag capacitor four units. The preset level lies between the light and the full load, so every wake settles through the doublet by a few mV from one side or the other.
-- A 1 mA wake now ends a little under its final level and settles from below. At ss it takes about 5.6 us instead of 3.8 us. The 10 us row holds, but the 4 us stretch at ss, which gates nothing, is no longer met.
-- The margin at 10 uA falls 3 to 4 degrees, and the undershoot at ss rises from 45 to 51 mV.
+- The copy is first a quarter of the sink (W 5) and the lag capacitor four units. The preset level then lies between the light and the full load, so every wake settles through the doublet by a few mV from one side or the other.
+- With W 5 the signoff run met the light-load rows, but the review case gave 12.9 mV at no load at ss, 85 C, just over the 1% band, where only the string's 1 uA bleeds the output, so it re-entered the band 14.8 us after the edge. The copy went to W 6.
+- A 1 mA wake now ends a little under its final level and settles from below. At ss the worst of six wakes takes 5.88 us instead of 3.77 us (signoff run). The 10 us row holds at every code and in every sample of the 8 at ss (7.09 us at worst), but the specification's 4 us stretch at ss, which gates nothing, is no longer met and stays in signoff/pending.
+- The margin at 10 uA falls 3 to 5 degrees, and the undershoot at ss rises from 45.1 to 50.3 mV, from the four lag units.
+
+With the copy at W 6, the review case wake_light on the extracted blocks (`make review`, final level from 280 to 300 us) gives, as overshoot in mV and time to 1% in us:
+
+| Corner | No load | 10 uA | 100 uA | 1 mA |
+|---|---|---|---|---|
+| tt | 8.9, 2.1 | 8.4, 2.1 | 4.9, 2.2 | 0, 3.7 |
+| ss | 9.7, 3.5 | 9.1, 3.5 | 4.4, 3.6 | 0, 5.9 |
+| ff | 9.5, 1.7 | 9.1, 1.7 | 6.2, 1.7 | 0, 3.1 |
+| tt, -20 C | 8.2, 2.1 | 7.7, 2.1 | 4.1, 2.1 | 0, 3.5 |
+| tt, 85 C | 9.6, 2.3 | 9.1, 2.3 | 5.8, 2.4 | 0, 3.9 |
+| ss, 85 C | 10.4, 3.3 | 9.9, 3.3 | 5.9, 3.4 | 0, 5.5 |
+| ff, -20 C | 7.5, 1.6 | 7.1, 1.6 | 4.0, 1.6 | 0, 2.8 |

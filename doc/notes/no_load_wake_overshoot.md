@@ -14,3 +14,7 @@ With the cascoded first stage, the lag ceiling and the new reference merged and 
 
 - The iq bench reads its window 500 to 600 us after the edge, where the output has settled (1.2058 V in both halves). Iq is 13.05 uA at tt. The guard that prints no figure for an unsettled window stays.
 - The overshoot itself is not fixed in this release. It stays in signoff/pending as wake_light_overshoot, with 1.2436 V at 10 uA and 1.244 V at no load (tt, extracted) as its figures. The remedy is less wiring on X, which the next redraw of error_amp should aim at (the X column beside the sink, the X track shortest in its channels).
+
+## Later
+
+Reading the lag node and WAKE through the same wake showed that most of the overshoot built up after the release, while the preset held the lag node at its 1 mA level, and not in the sink's late release. The design note on the light-load wake gives that cause and its fix.

@@ -50,7 +50,7 @@ Each row gives the failing case, its severity, the fix and the check that closes
      - medium
      - The model carries the class-AB law, sink and source tied to the idle current at balance and fitted at the idle and at the 1 mA sink, with its output conductance at GATE.
      - Row model_agreement (model bench, three load steps on the model and on the transistors) at every corner. ``make model`` for the wake and the phase margin.
-     - Worst error 9.0%, 8.0% and 8.1% at tt, ss and ff (signoff run after C15), against 15% and the plan's 10%. Margins agree within 3.3 degrees, and the worst wake within 28%. See the note on the model.
+     - Worst error 9.0%, 8.0% and 8.1% at tt, ss and ff (signoff run after C15), against 15% and the plan's 10%. Margins agree within 2.6 degrees, and the model's worst wake is 13 to 20% short (``make model`` after C15). See the note on the model.
    * - R7
      - Once error_amp is drawn, signoff simulates its extracted netlist, so a fault that patches only cells/error_amp.spice would change nothing there.
      - high
@@ -182,7 +182,7 @@ Each row gives the failing case, its severity, the fix and the check that closes
      - high
      - The tree as in C12, of nfets alone since C14. Every wake and step row also runs at the ends of the trim range.
      - Row tree_resistance of signoff/trim_string.toml. Rows of the project's own wakeup_codes and undershoot_codes (codes 0 and 15) at every corner, wakeup_mismatch (8 samples at ss) at codes 0, 8 and 15. ``make mismatch`` wakeup at the three codes.
-     - Worst wake 3.48 and 3.82 us at tt, 5.73 and 6.04 us at ss, 2.90 and 3.18 us at ff at codes 0 and 15, against 3.71, 5.88 and 3.07 us at code 8. Worst of 8 samples at ss 6.80, 6.96 and 7.09 us at codes 0, 8 and 15. Worst undershoot 50.4 mV (ss, code 15).
+     - Worst wake 3.48 and 3.82 us at tt, 5.73 and 6.04 us at ss, 2.90 and 3.18 us at ff at codes 0 and 15, against 3.71, 5.88 and 3.07 us at code 8. Worst of 8 samples at ss 6.80, 6.96 and 7.09 us at codes 0, 8 and 15. Worst undershoot 50.4 mV (ss, code 15). FB stands 0.03 mV from its tap 0.5 us after WAKE falls (the signoff run's wakeup deck at ss and code 15 rerun with FB and tap15 written out, first two wakes).
    * - R19
      - The tree's budget had taken the on-resistance at 1.5 V on the gates, where 1.45 V is the worst after the ripple.
      - medium

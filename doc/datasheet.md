@@ -42,12 +42,12 @@ Typical is the tt corner (1.8 V, 27 C). Minimum and maximum cover the tt, ss and
 | Output at code 8 | 10 uA and 1 mA, 30 mV ripple on VIN | 1.201 | 1.202 to 1.206 | 1.206 | V | signoff, system |
 | Output after trim | 1.5 to 1.9 V, 10 uA and 1 mA, corner temperature | 1.194 | 1.195 to 1.203 | 1.204 | V | signoff, trim, 30 samples a corner |
 | Output before trim | code 8, 27 C, 1.8 V, 100 uA | 1.187 | 1.187 to 1.220 | 1.220 | V | signoff, trim, 30 samples a corner |
-| Line regulation | 1.5 to 1.9 V, 10 us edges, at 1 mA and at 10 uA | | 0.21, 0.06 | | mV | make plots, line_step, tt only |
+| Line regulation | 1.5 to 1.9 V, 10 us edges, at 1 mA and at 10 uA | | 0.22, 0.05 | | mV | make plots, line_step, tt only |
 | Wake-up to 1% at 1 mA | worst of six wakes, from power-down and after sleeps of 1 to 10 us | 0.49 | 2.07 | 4.03 (ss) | us | signoff and make mismatch, wakeup |
 | Lag error where WAKE falls | every wake | -12.5 | 12.6 to 23.1 | 54.3 (ff) | mV | signoff and make mismatch, wakeup |
 | Undershoot, 10 uA to 1 mA | worst of three steps | 23.1 | 42.3 | 54.8 (ss) | mV | signoff and make mismatch, load_step |
-| Release overshoot, 1 mA to 10 uA | first release | | 25.5 | | mV | make plots, release, tt only |
-| Release recovery to 1% | first release, 300 us at 10 uA after it | | 10.7 | | us | make plots, release, tt only |
+| Release overshoot, 1 mA to 10 uA | first release | | 24.3 | | mV | make plots, release, tt only |
+| Release recovery to 1% | first release, 300 us at 10 uA after it | | 9.4 | | us | make plots, release, tt only |
 | Crossover at 10 uA | | 88 | 198 | 349 | kHz | signoff and make mismatch, loop_gain |
 | Crossover at 1 mA | | 927 | 1103 | 1245 | kHz | signoff and make mismatch, loop_gain |
 | Phase margin at 10 uA and 1 mA | | 54.1 (ss, 1 mA) | 70.7, 60.5 | 73.9 (ss, 10 uA) | degrees | signoff and make mismatch, loop_gain |
@@ -57,7 +57,8 @@ Typical is the tt corner (1.8 V, 27 C). Minimum and maximum cover the tt, ss and
 | Ripple rejection | 1 MHz, 1.5 V, 1 mA | 22.8 (ff) | 23.7 | 25.8 | dB | signoff and make mismatch, psrr |
 | Overshoot after an input sag to 1.2 V | 1 mA and 10 uA, return at 60 mV/us, ripple on | 0.81 | 0.86, 19.3 | 27.8 (ss, 1 mA) | mV | signoff, sag |
 | Power-on overshoot | 1 ms VIN ramp, EN tied to VIN, 1 mA | 0.08 | 0.59 | 1.53 (ff) | mV | signoff, sag |
-| Wake peak at no load | first wake | | 1.232 | | V | signoff's iq deck at tt rerun with its start-up file and a peak measure |
+| Overshoot of a light-load wake | from a long power-down, no load, 10 uA and 100 uA, every corner, -20 and 85 C | 4.0 (ff, -20 C, 100 uA) | 8.9, 8.4, 4.9 | 10.4 (ss, 85 C, no load) | mV | make review, wake_light |
+| Light-load wake to 1% | as above | 1.6 (ff, -20 C) | 2.1 | 3.6 (ss, 100 uA) | us | make review, wake_light |
 | Quiescent current | no load | 8.4 (ss) | 13.05 | 19.7 (ff) | uA | signoff iq (tt) and make mismatch, iq |
 | Power-down current | EN low | | | 16.3 (ff, 85 C) | nA | signoff, ipd |
 | Park time | EN low to GATE within 50 mV of VIN, regulating 1 mA before | 0.006 (ff) | 0.008 | 0.016 (ss) | us | signoff/power_down.toml, park |
@@ -73,11 +74,11 @@ The specification sets the quiescent current at tt only (13.05 uA against 30, st
 
 The spread before trim has a sigma of 9.1 to 9.4 mV at the output over the corners. Most of it is the offset of the input pair, whose pfet_01v8_lvt devices have a threshold mismatch coefficient of 10.9 mV um. The trim leaves at most 0.53% of error over supply, load and temperature, against the 1.5% of the specification.
 
-A wake at a light load overshoots by at most 10.4 mV over its final level and is within 1% after at most 3.5 us, from no load to 100 uA, at every corner and at -20 and 85 C (review case wake_light, `make review`). A 1 mA wake does not overshoot and settles the last few mV from below, in at most 5.9 us at ss. The lag preset sets both, since it holds the lag node between the light and the full load until the output arrives (see the design note on the light-load wake). The specification's 4 us stretch for the wake at ss is therefore missed, and stays in signoff/pending.
+A wake at a light load overshoots by at most 10.4 mV over its final level and is within 1% after at most 3.6 us, from no load to 100 uA, at every corner and at -20 and 85 C (review case wake_light, `make review`). A 1 mA wake does not overshoot and settles the last few mV from below, in at most 5.9 us at ss. The lag preset sets both, since it holds the lag node between the light and the full load until the output arrives (see the design note on the light-load wake). The specification's 4 us stretch for the wake at ss is therefore missed, and stays in signoff/pending.
 
 ## Supply rejection
 
-The first stage's cascoded mirrors and the stiff reference leave the loop to set the rejection up to about 30 kHz. Above that the loop gain falls, and near f_c (about 1.1 MHz at 1 mA) the loop can no longer take out what reaches FB directly. The tap tree's gates therefore run from the quiet rail and no VIN well sits beside FB, and the rejection at 1 MHz is 34.1 to 38.3 dB over the corners (signoff run, row ripple_rejection_1mhz), against 23.2 to 24.5 dB with the gates on VIN (see the design note on the tap tree's gate ripple). The plot shows the extracted blocks at each corner beside the Verilog-A model (`make model`, stringtrim/model_record.py). The model agrees within 4.4 dB up to 10 kHz and reads high above it, because its ripple currents are fitted at 10 kHz.
+The first stage's cascoded mirrors and the stiff reference leave the loop to set the rejection up to about 30 kHz. Above that the loop gain falls, and near f_c (about 1.1 MHz at 1 mA) the loop can no longer take out what reaches FB directly. The tap tree's gates therefore run from the quiet rail and no VIN well sits beside FB, and the rejection at 1 MHz is 34.1 to 38.3 dB over the corners (signoff run, row ripple_rejection_1mhz), against 23.2 to 24.5 dB with the gates on VIN (see the design note on the tap tree's gate ripple). The plot shows the extracted blocks at each corner beside the Verilog-A model (`make model`, stringtrim/model_record.py). The lowest rejection sits between 1 and 2 MHz, just above f_c. The model agrees within 4.0 dB up to 10 kHz and reads high above it, because its ripple currents are fitted at 10 kHz.
 
 ![Ripple rejection](plots/ripple_rejection.png)
 
@@ -85,13 +86,13 @@ The first stage's cascoded mirrors and the stiff reference leave the loop to set
 
 The load_step bench steps 10 uA to 1 mA from a settled 10 uA, and again 5 us and 30 us after a release. The step 5 us after a release is the worst at every corner, because the output is still bleeding its release overshoot down through 10 uA when the load returns.
 
-After a release to 10 uA the output overshoots by 25.5 mV at tt. Only the 10 uA load and the string's 1 uA discharge the 10 nF, so the output falls at about 1.1 mV/us. It stays within 1% of its settled level from 10.7 us after the release, and within 10 mV from 12.5 us. These figures come from `make plots`, which runs a copy of load_step held at 10 uA for 300 us after its first release, at tt on the extracted blocks.
+After a release to 10 uA the output overshoots by 24.3 mV at tt. Only the 10 uA load and the string's 1 uA discharge the 10 nF, so the output falls at about 1.1 mV/us. It stays within 1% of its settled level from 9.4 us after the release, and within 10 mV from 11.3 us. These figures come from `make plots`, which runs a copy of load_step held at 10 uA for 300 us after its first release, at tt on the extracted blocks.
 
 ![Release](plots/release.png)
 
 ## Line step
 
-The input steps between 1.5 and 1.9 V with 10 us edges, at 1 mA and then at 10 uA (`make plots`, benches/line_step.sp, tt, extracted blocks). The settled output moves by 0.21 mV at 1 mA and 0.06 mV at 10 uA over the 0.4 V step, under 0.02% of 1.2 V, against 3.1 and 2.6 mV before the first stage was cascoded. Each edge moves the output by at most 2.1 mV before the loop follows.
+The input steps between 1.5 and 1.9 V with 10 us edges, at 1 mA and then at 10 uA (`make plots`, benches/line_step.sp, tt, extracted blocks). The settled output moves by 0.22 mV at 1 mA and 0.05 mV at 10 uA over the 0.4 V step, under 0.02% of 1.2 V, against 3.1 and 2.6 mV before the first stage was cascoded. Each edge moves the output by at most 1.3 mV before the loop follows.
 
 ![Line step](plots/line_step.png)
 
@@ -107,13 +108,13 @@ The Verilog-A model (model/stringtrim_ldo.va, compiled by OpenVAF) carries the l
 
 | Corner | Undershoot, model (mV) | Undershoot, transistors (mV) | Worst error (%) | Worst wake, model (us) | Worst wake, transistors (us) | Margin at 10 uA, model and transistors (degrees) | Margin at 1 mA, model and transistors (degrees) |
 |---|---|---|---|---|---|---|---|
-| tt | 27.6, 40.2, 26.8 | 28.4, 42.3, 27.4 | 4.8 | 2.11 | 2.07 | 73.1, 70.7 | 62.4, 60.5 |
-| ss | 32.6, 42.2, 32.6 | 34.5, 45.1, 38.0 | 14.1 | 3.66 | 3.77 | 74.9, 72.7 | 58.8, 57.3 |
-| ff | 25.0, 39.3, 24.8 | 25.9, 41.5, 25.7 | 5.4 | 2.07 | 1.75 | 70.0, 67.4 | 64.8, 62.9 |
+| tt | 26.8, 44.9, 26.6 | 27.8, 49.4, 27.3 | 9.0 | 2.97 | 3.71 | 69.6, 67.1 | 61.9, 60.0 |
+| ss | 31.9, 46.3, 30.0 | 33.7, 50.3, 32.3 | 8.0 | 5.04 | 5.88 | 70.2, 67.8 | 58.3, 56.8 |
+| ff | 24.2, 43.4, 24.2 | 25.3, 47.3, 25.2 | 8.1 | 2.67 | 3.07 | 66.9, 64.3 | 64.2, 62.4 |
 
-The undershoots are those of the three steps of load_step, from the model bench. The wake and the margins come from `make model`, which runs the transistors' wakeup and loop_gain benches through `signoff sim` on the extracted blocks beside the model. The model meets the specification's 15% at every corner. It misses the plan's 10% at ss on the step 30 us after a release (14.1%), which the design note on the model explains, and that budget stays in signoff/pending. The phase margins agree within 2.6 degrees. The wake, a large-signal sequence of the reference start, the detector, the ceiling, the preset and the sink limit, agrees within 2% at tt, 3% at ss (short) and 18% at ff (long). We still read the shape of a wake from the model rather than its time to 1%.
+The undershoots are those of the three steps of load_step, from the model bench. The wake and the margins come from `make model`, which runs the transistors' wakeup and loop_gain benches through `signoff sim` on the extracted blocks beside the model. The model meets the specification's 15% and the plan's 10% at every corner (9.0% at worst, tt). The phase margins agree within 2.6 degrees. The wake, a large-signal sequence of the reference start, the detector, the ceiling, the preset and the sink limit, comes out 13 to 20% short at every corner since the preset moved between the light and the full load. We have not yet traced which part of the sequence the model shortens. We still read the shape of a wake from the model rather than its time to 1%.
 
-The model carries two records that are too long for CI: the ripple rejection from 100 Hz to 10 MHz beside the extracted blocks (in the section on supply rejection), and a duty cycle of 1 ms at tt, EN high for 100 us in every 250 us with 1 mA drawn while awake. The input current shows the wake ramp, the 1 mA load and the idle, and the output between wakes falls slowly through the string and the 10 nF. The first wake from a long power-down settles in 1.68 us and each later wake in 0.50 us (model, tt).
+The model carries two records that are too long for CI: the ripple rejection from 100 Hz to 10 MHz beside the extracted blocks (in the section on supply rejection), and a duty cycle of 1 ms at tt, EN high for 100 us in every 250 us with 1 mA drawn while awake. The input current shows the wake ramp, the 1 mA load and the idle, and the output between wakes falls slowly through the string and the 10 nF. The first wake from a long power-down settles in 3.00 us and each later wake in 0.52 us (model, tt).
 
 ![Duty cycle, model](plots/model_duty_cycle.png)
 

@@ -52,3 +52,5 @@ All three corners meet the specification's 15%, and tt and ff the 10% budget (tt
 ## Parked pass with no output conductance
 
 After the tap tree and feed-forward changes, `make model` stopped in the model's wake record at tt: at 30 us, as EN fell for the first sleep, ngspice reported a timestep too small on VIN's source branch and the run ended there. The fit had taken the pass device's channel-length term to its bound of zero, so once the park switch lifted GATE the model's VOUT hung on nothing but the string and the larger feed-forward capacitor, and the solver lost the VIN branch. The same deck ran with that term at 0.01 per volt, or with the feed-forward capacitor at its old size. The pass device in the model now carries a floor of 1 nS, the order of the array's off-state conductance, and every record runs: the worst wake of six is 2.11 against 2.07 us at tt, 3.66 against 3.77 us at ss and 2.07 against 1.75 us at ff (`make model`, extracted blocks).
+
+With the tap tree's quiet rail, the lag preset between the light and the full load and four lag units, the model row gives 9.0%, 8.0% and 8.1% at tt, ss and ff (`signoff run signoff/stringtrim_ldo.toml`), so the plan's 10% now holds at every corner and the item left signoff/pending. The worst error at every corner is now the return 5 us after a release (44.9 against 49.4 mV at tt).

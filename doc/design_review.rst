@@ -122,13 +122,13 @@ Each row gives the failing case, its severity, the fix and the check that closes
      - high
      - Cascodes on xturn, xpush and xfeedr, a matched cascode on the PMOS mirror diode, the input pair in its own well at TAIL. The reference moves 2.1%/V. See the notes on the first stage's supply rejection and the reference's supply sensitivity.
      - Row ripple_rejection at every corner, row ripple_rejection_mismatch (8 samples at ss), row bias_supply_sensitivity of signoff/beta_ref.toml, ``make mismatch`` psrr, ``make model`` for the sweep to 10 MHz.
-     - 56.6, 50.7 and 54.9 dB at tt, ss and ff, worst of 8 samples at ss 49.4 dB. First stage 0.27, 0.30 and 0.50 mV/V at the input (schematic). Reference 2.07, 2.14 and 2.20 %/V (extracted beta_ref). At 1 MHz see C14.
+     - 60.5, 53.6 and 56.5 dB at tt, ss and ff, worst of 8 samples at ss 50.7 dB (signoff run after C15). First stage 0.27, 0.30 and 0.50 mV/V at the input (schematic). Reference 2.07, 2.14 and 2.20 %/V (extracted beta_ref). At 1 MHz see C14.
    * - R10
      - In a dropout the lag node wound up where the detector could not see it, and the return from a sag to 1.2 V overshot 80 mV at tt and 88 mV at ff.
      - high
-     - WAKE also rises when X asks the sink for three to seven times its full-load current, so the preset then holds the lag node at its 1 mA level. See the note on the lag wind-up in dropout.
+     - WAKE also rises when X asks the sink for three to seven times its full-load current, so the preset then holds the lag node at its preset level (since C15 that of a 13 uA sink). See the note on the lag wind-up in dropout.
      - Rows of the project's own, sag_overshoot (36 mV) and poweron_overshoot (12 mV) at every corner, bench sag.
-     - Sag return 15.0, 31.5 and 25.5 mV at tt, ss and ff, worst of 1 mA and 10 uA. Power-on overshoot of a 1 ms ramp 0.66, 0.07 and 2.8 mV.
+     - Sag return 5.1, 18.0 and 23.7 mV at tt, ss and ff, worst of 1 mA and 10 uA. Power-on overshoot of a 1 ms ramp 0.64, 0.05 and 2.00 mV (signoff run after C15).
    * - R11
      - Once pass_fet is drawn, replica_four_units, which patches only its schematic, would no longer reach the simulation.
      - high
@@ -146,7 +146,7 @@ Each row gives the failing case, its severity, the fix and the check that closes
      - medium
      - The preset holds the lag node with a tenth-size copy of the sink fed a tenth of its full-load current, joined to it by an lvt switch. See the note on the preset level under mismatch.
      - Row of the project's own, wakeup_mismatch (8 samples at ss, at most 10 us). ``make mismatch`` wakeup, which prints the lag error where WAKE falls.
-     - Worst of 8 samples at ss 7.16 us.
+     - Worst of 8 samples at ss 6.80, 6.96 and 7.09 us at codes 0, 8 and 15 (signoff run after C15), 7.23 us over 30 samples (``make mismatch``). C15 moved the preset level since.
    * - R14
      - A slow EN edge could chatter on the input ripple.
      - medium
@@ -170,13 +170,13 @@ Each row gives the failing case, its severity, the fix and the check that closes
      - high
      - Tap tree nfets as nfet_01v8_lvt at four times the minimum width. See the note on the tap tree at the slow corner.
      - Row output_trimmed (30 samples a corner). Row tree_resistance of signoff/trim_string.toml (at most 70 kOhm at ss, 1.45 V, 8 samples).
-     - Output after trim 1.1950 to 1.2030, 1.1952 to 1.2034 and 1.1936 to 1.2036 V at tt, ss and ff. Tree 15.3 to 28.7 kOhm over 16 codes and 8 samples.
+     - Output after trim 1.195 to 1.203, 1.194 to 1.204 and 1.193 to 1.202 V at tt, ss and ff (signoff run after C15). Tree at most 32.8 kOhm over 16 codes and 8 samples, of nfets alone since C14.
    * - C13
      - With the fast tree, the return from a sag to 1.2 V overshot 59.0 mV at ss and 1 mA. The preset's nfet switch was off through body effect at 1.2 V in, so the lag node wound up to 1.03 V, and FB no longer led VOUT as the slow tree had let it.
      - high
      - An lvt pfet beside the preset's switch makes it a transmission gate, and the feed-forward MIM grows to 19.5 um, so FB's fast ratio is about 0.57. See the note on the sag return.
      - Row sag_overshoot at every corner.
-     - 19.3, 27.8 and 23.1 mV at tt, ss and ff. The 8-sample wake at ss fell from 7.16 to 4.02 us, and the 1 MHz rejection fell 3 to 4 dB (pending list).
+     - 19.3, 27.8 and 23.1 mV at tt, ss and ff then, and 5.1, 18.0 and 23.7 mV after C14 and C15, whose quiet rail lags VIN on the return. The 1 MHz rejection fell 3 to 4 dB then, which C14 traced and closed.
    * - R15
      - The tap tree reached megaohms at ss in held-out draws, so FB crept to its tap for tens of microseconds after a wake, and the capacitors fix FB's fast ratio while the code moves the resistive one.
      - high
@@ -285,7 +285,7 @@ Power-down current at ff, 85 C and 1.5 V in is 15.1 nA. No block stopped working
 Mismatch
 --------
 
-``make mismatch`` (review/mismatch.toml, outside CI) ran 30 fixed-seed samples at each corner where a row applies, on the extracted blocks after C12 and C13. The sag bench is not in the record, since its three 1 ms runs would take about 5 hours of CPU over 90 samples; its rows run at the corners in CI.
+``make mismatch`` (review/mismatch.toml, outside CI) ran 30 fixed-seed samples at each corner where a row applies, on the extracted blocks after C14 and C15, with the wakes at trim codes 0, 8 and 15. The sag bench is not in the record, since its three 1 ms runs would take about 5 hours of CPU over 90 samples; its rows run at the corners in CI.
 
 .. list-table::
    :header-rows: 1
@@ -297,74 +297,72 @@ Mismatch
      - ff
    * - Worst undershoot (mV)
      - 80
-     - 47.2
-     - 54.8
-     - 45.6
-   * - Worst of six wakes at 1 mA (us)
+     - 60.1
+     - 58.7
+     - 55.0
+   * - Worst of six wakes at 1 mA, codes 0, 8 and 15 (us)
      - 10
-     - 2.24
-     - 4.03
-     - 1.96
+     - 4.58, 4.67, 4.74
+     - 6.96, 7.10, 7.23
+     - 3.97, 4.05, 4.13
    * - Lag error where WAKE falls (mV)
      - plan 50
-     - -4.2 to 37.0
-     - -12.5 to 18.2
-     - 6.0 to 54.3
+     - -55.2 to -26.3
+     - -55.3 to -31.5
+     - -51.2 to -15.3
    * - Phase margin at 10 uA (degrees)
      - 45
-     - 64.4
-     - 70.6
-     - 61.5
+     - 63.9
+     - 62.5
+     - 60.9
    * - Phase margin at 1 mA (degrees)
      - 45
-     - 58.6
-     - 54.1
-     - 61.5
+     - 57.7
+     - 52.6
+     - 60.6
    * - Crossover at 10 uA (kHz)
      - none
-     - 159 to 302
-     - 88 to 201
-     - 220 to 349
+     - 143 to 292
+     - 80 to 192
+     - 201 to 338
    * - Crossover at 1 mA (kHz)
      - none
-     - 967 to 1211
-     - 927 to 1245
-     - 949 to 1120
+     - 1021 to 1238
+     - 996 to 1282
+     - 975 to 1157
    * - Worst ripple rejection at 10 kHz (dB)
      - 36
-     - 55.5
-     - 48.0
-     - 53.5
+     - 57.7
+     - 50.7
+     - 55.3
    * - Worst ripple rejection at 1 MHz (dB)
      - plan 30
-     - 23.3
-     - 23.9
-     - 22.8
+     - 36.5
+     - 32.8
+     - 37.9
    * - Worst reference start (us)
      - 2
      - 0.80
-     - 0.94, and 20 in two draws
-     - 0.73
+     - 20 in one draw
+     - 0.74
    * - Reference current (uA)
      - window 0.32 to 0.74
-     - 0.419 to 0.540
-     - 0.313 to 0.427
-     - 0.581 to 0.713
+     - 0.428 to 0.549
+     - 0.319 to 0.436
+     - 0.594 to 0.722
    * - Worst quiescent current (uA)
      - 30 at tt
-     - 14.4
-     - 10.5
-     - 19.7
+     - 14.9
+     - 10.7
+     - 20.3
 
-Every row holds in every sample except the reference start in ss samples 23 and 29, where the startup bench's VIN-ramp instance settles its reference at 0.313 and 0.319 uA, under the window's floor, and the bench prints its failing 20 us. The reference starts in both. These draws are new ones: with every block extracted and a device added to error_amp, each sample's draw differs from the previous record's, in which the lowest current at ss was 0.328 uA. The window holds the corners and the spread with little margin at either end, and the miss stays in signoff/pending. The wake at ss keeps 60% of margin, against 21% in the previous record, since the fast tap tree took away the slow tail of C12. The lag error passes the plan's 50 mV in 3 of 180 wakes at ff, where they still take at most 1.96 us, and the rejection at 1 MHz misses the plan's 30 dB at every corner. Both stay in signoff/pending.
+Every row holds in every sample except the reference start in ss sample 23, where the startup bench's VIN-ramp instance settles its reference at 0.319 uA, under the window's floor, and the bench prints its failing 20 us. The reference starts. The window holds the corners and the spread with little margin at either end, and the miss stays in signoff/pending. The worst wake, 7.23 us at ss and code 15, keeps 28% of margin, and codes 0 and 15 move the worst wake by under 0.3 us against code 8. Since C15 every 1 mA wake releases with the lag node 15 to 55 mV under its 1 mA level, by design, and 67 of 1620 wakes pass the plan's 50 mV (pending list). The rejection at 1 MHz holds the plan's 30 dB in every sample.
 
 Open points
 -----------
 
-- A wake at no load or at 10 uA overshoots 24 to 27 mV over its final level (C10), more than the plan's 18 mV, though at tt the peak (1.232 V) now stays under the 1.236 V of the output rows.
-- The rejection at 1 MHz is 22.8 to 25.8 dB against the plan's 30 dB, 3 to 4 dB lower than before C12 and C13. trim_string's drawn VIN wells beside FB carry most of the path (see the note on supply rejection of the extracted core).
-- The reference current leaves its window in 2 of 180 draws at ss (0.313 uA against 0.32).
-- The floor follower's planted fault is caught with 5.4 mV to spare (85.4 mV against 80 mV).
-- The model's wake time is only roughly right, and its ripple paths hold only below about 30 kHz (see the note on the model and the datasheet).
+- A 1 mA wake settles its last few mV from below through the lag doublet (C15), so the specification's 4 us stretch at ss is missed (5.88 us at the corner, 7.23 us in the worst sample) and the lag error passes the plan's 50 mV in 67 of 1620 wakes.
+- The reference current leaves its window in 1 of 90 draws at ss (0.319 uA against 0.32).
+- The floor follower's planted fault is caught with 8.7 mV to spare (88.7 mV against 80 mV).
+- The model's wake time is 13 to 20% short, and its ripple paths hold only below about 30 kHz (see the note on the model and the datasheet).
 - The pass-to-replica ratio is 29 to 43 rather than 40 (see the note on the pass ratio).
-- Wake and step rows at trim codes 0 and 15 are not built (R15).

@@ -60,7 +60,7 @@ Each block also has a configuration of kind analog (signoff/error_amp.toml, sign
 
 On the extracted macro the margins are 66.6 and 59.7 degrees at tt, 67.6 and 56.6 at ss and 63.6 and 62.0 at ff, within 0.7 degrees of the extracted blocks, and GATE and FB share 0.171 fF. Each figure comes from `signoff run` on that configuration.
 
-The model row compares the Verilog-A model (model/stringtrim_ldo.va), fitted at each corner from block runs on the extracted blocks, with the transistors on the three steps of load_step. Three planted circuit faults and one layout fault are caught: lag_floor_on_vr by the 8-sample undershoot row (88.7 mV), lag_hold_enables_swapped by the phase margin, replica_four_units (which moves the model's fitted replica ratio) by the wake-up row in the main configuration and by the ratio row of signoff/pass_fet.toml, and pair_dummy_gate_on_inn by the LVS of signoff/error_amp.toml. Every circuit fault reaches the drawn blocks through `make gds`, since the amplifier, pass_fet and power_down scripts take their devices and nets from the schematics. `make mismatch` ran 30 samples at each corner on the extracted blocks, and every row held in every sample except the reference start in two draws at ss, whose reference settles at 0.313 and 0.319 uA, just under its 0.32 uA window (see the datasheet). signoff/pending holds what stays open: the light-load wake overshoot, the plan's 30 dB of ripple rejection at 1 MHz, the lag error budget at ff, the wakes at trim codes 0 and 15, and the model budget of the plan where it is missed. The datasheet in doc/ has the ports, the operation, the electrical table, the pins and the plots. The design review table sits beside it, and each design failure met so far has a short design note.
+The model row compares the Verilog-A model (model/stringtrim_ldo.va), fitted at each corner from block runs on the extracted blocks, with the transistors on the three steps of load_step. Three planted circuit faults and one layout fault are caught: lag_floor_on_vr by the 8-sample undershoot row (88.7 mV), lag_hold_enables_swapped by the phase margin, replica_four_units (which moves the model's fitted replica ratio) by the wake-up row in the main configuration and by the ratio row of signoff/pass_fet.toml, and pair_dummy_gate_on_inn by the LVS of signoff/error_amp.toml. Every circuit fault reaches the drawn blocks through `make gds`, since the amplifier, pass_fet and power_down scripts take their devices and nets from the schematics. `make mismatch` ran 30 samples at each corner on the extracted blocks, with the wakes at trim codes 0, 8 and 15, and every row held in every sample except the reference start in one draw at ss, whose reference settles at 0.319 uA, just under its 0.32 uA window (see the datasheet). The worst wake over those samples is 7.23 us (ss, code 15). signoff/pending holds what stays open: the specification's 4 us stretch for the wake at ss, which the lag preset now trades for a light-load wake within 18 mV, the plan's lag error budget, and the reference window under mismatch. The datasheet in doc/ has the ports, the operation, the electrical table, the pins and the plots. The design review table sits beside it, and each design failure met so far has a short design note.
 
 The specification has no logic, so there is no RTL, no Icarus reset test and no OpenROAD flow in this project. The trim code and the enable are pins.
 

@@ -40,37 +40,37 @@ Typical is the tt corner (1.8 V, 27 C). Minimum and maximum cover the tt, ss and
 | Parameter | Condition | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
 | Output at code 8 | 10 uA and 1 mA, 30 mV ripple on VIN | 1.201 | 1.202 to 1.206 | 1.206 | V | signoff, system |
-| Output after trim | 1.5 to 1.9 V, 10 uA and 1 mA, corner temperature | 1.194 | 1.195 to 1.203 | 1.204 | V | signoff, trim, 30 samples a corner |
-| Output before trim | code 8, 27 C, 1.8 V, 100 uA | 1.187 | 1.187 to 1.220 | 1.220 | V | signoff, trim, 30 samples a corner |
+| Output after trim | 1.5 to 1.9 V, 10 uA and 1 mA, corner temperature | 1.193 | 1.195 to 1.203 | 1.204 | V | signoff, trim, 30 samples a corner |
+| Output before trim | code 8, 27 C, 1.8 V, 100 uA | 1.184 | 1.184 to 1.222 | 1.223 | V | signoff, trim, 30 samples a corner |
 | Line regulation | 1.5 to 1.9 V, 10 us edges, at 1 mA and at 10 uA | | 0.22, 0.05 | | mV | make plots, line_step, tt only |
-| Wake-up to 1% at 1 mA | worst of six wakes, from power-down and after sleeps of 1 to 10 us | 0.49 | 2.07 | 4.03 (ss) | us | signoff and make mismatch, wakeup |
-| Lag error where WAKE falls | every wake | -12.5 | 12.6 to 23.1 | 54.3 (ff) | mV | signoff and make mismatch, wakeup |
-| Undershoot, 10 uA to 1 mA | worst of three steps | 23.1 | 42.3 | 54.8 (ss) | mV | signoff and make mismatch, load_step |
+| Wake-up to 1% at 1 mA | worst of six wakes, from power-down and after sleeps of 1 to 10 us, codes 0, 8 and 15 | 0.32 | 3.71 | 7.23 (ss, code 15) | us | signoff and make mismatch, wakeup |
+| Lag error where WAKE falls | every wake at 1 mA | -55.3 (ss) | -41.9 to -35.2 | -15.3 (ff) | mV | signoff and make mismatch, wakeup |
+| Undershoot, 10 uA to 1 mA | worst of three steps, codes 0, 8 and 15 at the corners | 22.3 | 49.4 | 60.1 (tt) | mV | signoff and make mismatch, load_step |
 | Release overshoot, 1 mA to 10 uA | first release | | 24.3 | | mV | make plots, release, tt only |
 | Release recovery to 1% | first release, 300 us at 10 uA after it | | 9.4 | | us | make plots, release, tt only |
-| Crossover at 10 uA | | 88 | 198 | 349 | kHz | signoff and make mismatch, loop_gain |
-| Crossover at 1 mA | | 927 | 1103 | 1245 | kHz | signoff and make mismatch, loop_gain |
-| Phase margin at 10 uA and 1 mA | | 54.1 (ss, 1 mA) | 70.7, 60.5 | 73.9 (ss, 10 uA) | degrees | signoff and make mismatch, loop_gain |
-| Phase margin of the extracted macro | 10 uA and 1 mA, FB opened at the pair's gates | 57.1 (ss, 1 mA) | 70.2, 60.2 | 72.5 (ss, 10 uA) | degrees | signoff/stringtrim_macro.toml, macro_loop |
+| Crossover at 10 uA | | 80 | 201 | 338 | kHz | signoff and make mismatch, loop_gain |
+| Crossover at 1 mA | | 975 | 1122 | 1282 | kHz | signoff and make mismatch, loop_gain |
+| Phase margin at 10 uA and 1 mA | | 52.6 (ss, 1 mA) | 67.1, 60.0 | 70.3 (ss, 10 uA) | degrees | signoff and make mismatch, loop_gain |
+| Phase margin of the extracted macro | 10 uA and 1 mA, FB opened at the pair's gates | 56.6 (ss, 1 mA) | 66.6, 59.7 | 67.6 (ss, 10 uA) | degrees | signoff/stringtrim_macro.toml, macro_loop |
 | GATE to FB capacitance | extracted macro | | 0.171 | | fF | signoff/stringtrim_macro.toml, macro_loop |
-| Ripple rejection | 10 kHz, 1.5 V, 1 mA | 48.0 (ss) | 57.8 | 60.2 | dB | signoff and make mismatch, psrr |
-| Ripple rejection | 1 MHz, 1.5 V, 1 mA | 22.8 (ff) | 23.7 | 25.8 | dB | signoff and make mismatch, psrr |
-| Overshoot after an input sag to 1.2 V | 1 mA and 10 uA, return at 60 mV/us, ripple on | 0.81 | 0.86, 19.3 | 27.8 (ss, 1 mA) | mV | signoff, sag |
-| Power-on overshoot | 1 ms VIN ramp, EN tied to VIN, 1 mA | 0.08 | 0.59 | 1.53 (ff) | mV | signoff, sag |
+| Ripple rejection | 10 kHz, 1.5 V, 1 mA | 50.7 (ss) | 60.5 | 65.2 | dB | signoff and make mismatch, psrr |
+| Ripple rejection | 1 MHz, 1.5 V, 1 mA | 32.8 (ss) | 37.1 | 38.5 | dB | signoff and make mismatch, psrr |
+| Overshoot after an input sag to 1.2 V | 1 mA and 10 uA, return at 60 mV/us, ripple on | 0.06 | 0.44, 5.1 | 23.7 (ff) | mV | signoff, sag |
+| Power-on overshoot | 1 ms VIN ramp, EN tied to VIN, 1 mA | 0.05 | 0.64 | 2.00 (ff) | mV | signoff, sag |
 | Overshoot of a light-load wake | from a long power-down, no load, 10 uA and 100 uA, every corner, -20 and 85 C | 4.0 (ff, -20 C, 100 uA) | 8.9, 8.4, 4.9 | 10.4 (ss, 85 C, no load) | mV | make review, wake_light |
 | Light-load wake to 1% | as above | 1.6 (ff, -20 C) | 2.1 | 3.6 (ss, 100 uA) | us | make review, wake_light |
-| Quiescent current | no load | 8.4 (ss) | 13.05 | 19.7 (ff) | uA | signoff iq (tt) and make mismatch, iq |
-| Power-down current | EN low | | | 16.3 (ff, 85 C) | nA | signoff, ipd |
+| Quiescent current | no load | 8.2 (ss) | 13.05 | 20.3 (ff) | uA | signoff iq (tt) and make mismatch, iq |
+| Power-down current | EN low | | | 16.2 (ff, 85 C) | nA | signoff, ipd |
 | Park time | EN low to GATE within 50 mV of VIN, regulating 1 mA before | 0.006 (ff) | 0.008 | 0.016 (ss) | us | signoff/power_down.toml, park |
-| Reference start | EN edges of 10 ns, 100 us and 1 ms, VIN ramps of 100 us and 1 ms | 0 | 0.76 | 0.94 (ss) | us | signoff and make mismatch, startup |
-| Reference current | into the amplifier's bias diode | 0.313 (ss) | 0.485 | 0.713 (ff) | uA | signoff/beta_ref.toml and make mismatch, startup |
+| Reference start | EN edges of 10 ns, 100 us and 1 ms, VIN ramps of 100 us and 1 ms, 20 us in one draw (ss) | 0 | 0.75 | 0.90 (ss) | us | signoff and make mismatch, startup |
+| Reference current | into the amplifier's bias diode | 0.319 (ss) | 0.485 | 0.722 (ff) | uA | signoff/beta_ref.toml and make mismatch, startup |
 | Reference supply sensitivity | 1.5 to 1.9 V | | 2.07 | 2.21 (ff) | %/V | signoff/beta_ref.toml, bias |
 | Pass-to-replica ratio | 1 mA, 1.5 V in | 31.8 (ss) | 32.4 | 33.0 (ff) | | signoff/pass_fet.toml, ratio |
-| Model against transistors, undershoot | worst of three steps | 2.4 (tt) | | 14.1 (ss) | % | signoff, model |
+| Model against transistors, undershoot | worst of three steps | 2.6 (tt) | | 9.0 (tt) | % | signoff, model |
 
-The specification sets the quiescent current at tt only (13.05 uA against 30, stretch 15) and the power-down current at ff only (16.3 nA against 200). The other corners of the quiescent current come from the 30 samples of `make mismatch`.
+The specification sets the quiescent current at tt only (13.05 uA against 30, stretch 15) and the power-down current at ff only (16.2 nA against 200). The other corners of the quiescent current come from the 30 samples of `make mismatch`.
 
-`make mismatch` (extracted blocks, after the tap tree and preset changes) held every row in every sample except the reference start in two draws. In those draws at ss (samples 23 and 29) the VIN-ramp instance of the startup bench settles its reference at 0.313 and 0.319 uA, under the 0.32 uA floor of the bias window, so the bench prints its failing figure of 20 us for those two cases. The reference starts in both, by 0.92 V in. The window holds the corners and the mismatch spread with little margin at either end, and the miss stays in signoff/pending. The wake at ss keeps 60% of margin at its worst sample and the ripple rejection 12 dB. The sag bench runs at the corners only. The wake row's stretch of 4 us at ss is met at the corner (3.77 us) but not in every sample (4.03 us at worst). A VIN ramp has the reference running before VIN reaches 1.5 V, by 0.84 to 0.94 V in, so its start prints 0.
+`make mismatch` (extracted blocks, after the quiet rail and the new preset level, wakes at codes 0, 8 and 15) held every row in every sample except the reference start in one draw. In that draw at ss (sample 23) the VIN-ramp instance of the startup bench settles its reference at 0.319 uA, under the 0.32 uA floor of the bias window, so the bench prints its failing figure of 20 us. The reference starts, by 0.92 V in. The window holds the corners and the mismatch spread with little margin at either end, and the miss stays in signoff/pending. The worst wake keeps 28% of margin (7.23 us at ss and code 15) and the ripple rejection 15 dB at 10 kHz. The sag bench runs at the corners only. The wake row's stretch of 4 us at ss is missed at the corner (5.88 us) and in every sample, since a 1 mA wake now settles its last few mV from below (pending list). A VIN ramp has the reference running before VIN reaches 1.5 V, by 0.84 to 0.95 V in, so its start prints 0.
 
 The spread before trim has a sigma of 9.1 to 9.4 mV at the output over the corners. Most of it is the offset of the input pair, whose pfet_01v8_lvt devices have a threshold mismatch coefficient of 10.9 mV um. The trim leaves at most 0.53% of error over supply, load and temperature, against the 1.5% of the specification.
 

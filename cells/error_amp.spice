@@ -75,8 +75,8 @@ xrlag4 LAG3 LAG4 VSS sky130_fd_pr__res_high_po w=0.35 l=80
 xrlag5 LAG4 LAG5 VSS sky130_fd_pr__res_high_po w=0.35 l=80
 * four 30 um units, the largest that the kit draws, 7.3 pF
 * After a wake the output settles through the lag doublet once the preset lets go, so fewer units shorten that tail.
-* Four rather than six units take a 1 mA wake at ss from 5.8 to 5.6 us with the preset at its light-load level, and
-* cost 3 to 4 degrees at 10 uA.
+* Four rather than six units shorten a 1 mA wake at ss by about 0.3 us with the preset below the 1 mA level, and
+* cost 3 to 5 degrees at 10 uA.
 xclag1 LAG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xclag2 LAG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xclag3 LAG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30

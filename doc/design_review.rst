@@ -182,7 +182,7 @@ Each row gives the failing case, its severity, the fix and the check that closes
      - high
      - The tree as in C12, of nfets alone since C14. Every wake and step row also runs at the ends of the trim range.
      - Row tree_resistance of signoff/trim_string.toml. Rows of the project's own wakeup_codes and undershoot_codes (codes 0 and 15) at every corner, wakeup_mismatch (8 samples at ss) at codes 0, 8 and 15. ``make mismatch`` wakeup at the three codes.
-     - Worst wake 3.48 and 3.82 us at tt, 5.73 and 6.04 us at ss, 2.90 and 3.18 us at ff at codes 0 and 15, against 3.71, 5.88 and 3.07 us at code 8. Worst of 8 samples at ss 6.80, 6.96 and 7.09 us at codes 0, 8 and 15. Worst undershoot 50.4 mV (ss, code 15). FB stands 0.03 mV from its tap 0.5 us after WAKE falls (the signoff run's wakeup deck at ss and code 15 rerun with FB and tap15 written out, first two wakes).
+     - Worst wake 3.48 and 3.82 us at tt, 5.73 and 6.04 us at ss, 2.90 and 3.18 us at ff at codes 0 and 15, against 3.71, 5.88 and 3.07 us at code 8. Worst of 8 samples at ss 6.80, 6.96 and 7.09 us at codes 0, 8 and 15. Worst undershoot 50.4 mV (ss, code 15). At codes 0 and 15 the light-load wake peaks at most 9.6 mV and is within 1% after at most 3.7 us, and the rejection is at least 52.2 dB at 10 kHz and 33.8 dB at 1 MHz (``signoff sim signoff/stringtrim_ldo.toml wake_light psrr --at code=0,15``, corners, after C15). FB stands 0.03 mV from its tap 0.5 us after WAKE falls (the signoff run's wakeup deck at ss and code 15 rerun with FB and tap15 written out, first two wakes).
    * - R19
      - The tree's budget had taken the on-resistance at 1.5 V on the gates, where 1.45 V is the worst after the ripple.
      - medium

@@ -21,7 +21,7 @@ Code k sets the output error to -3.0% + 0.4% k, so code 0 is the lowest output, 
 - The mirror outputs whose drains would follow VIN (xturn, xpush and the NMOS reference feed) are cascoded, and the PMOS mirror diode carries a matched cascode, so the first stage refers 0.3 to 0.5 mV of offset to its input per volt of VIN. The input pair sits in its own n-well tied to TAIL, which keeps the input ripple off the pair's gates.
 - X drives a Monticelli floating class-AB stage idling at 4 uA. Its sink current flows through the diode-connected replica in pass_fet, and the 40 pass units carry about 36 times that current (the ratio falls with VIN - VOUT, as the design note on the pass ratio explains).
 - A cascode gated by VBN limits the sink at wake to 240 uA at tt and 137 uA at ss, so the output ramps at 5 to 9 mA.
-- A saturation detector raises WAKE when either input device starves, and a small copy of the sink on X raises it too once X asks for three to seven times the full-load sink current, as in a dropout. While WAKE is high, a copy of the sink at W/3.3 fed 4 uA holds the lag node at the level of a 13 uA sink, between the idle and the 1 mA sink, so the lag capacitor neither winds up at wake or in a dropout nor leaves a light load's wake far from its level. A wake at 1 mA then settles the last few mV from below. The copy joins the lag node through a transmission gate of lvt devices, which still conducts in a sag to 1.2 V in at ss, -20 C.
+- A saturation detector raises WAKE when either input device starves, and a small copy of the sink on X raises it too once X asks for three to seven times the full-load sink current, as in a dropout. While WAKE is high, a copy of the sink at W/3.3 fed 4 uA holds the lag node at the level of a 13 uA sink, between the idle and the 1 mA sink, so the lag capacitor neither winds up at wake or in a dropout nor leaves a light load's wake far from its level. A wake at 1 mA from a long power-down then settles the last few mV from below, while a re-wake after a short sleep overshoots first. The copy joins the lag node through a transmission gate of lvt devices, which still conducts in a sag to 1.2 V in at ss, -20 C.
 - A transmission gate in series with the lag resistor opens while EN is low, so the lag capacitor keeps its charge through a short sleep and the next wake starts from the operating level.
 - The beta-multiplier reference (0.49 uA at tt) has a cascode on each mirror and on its output, so its current moves about 2%/V with VIN. A start-up latch, set while EN is low and by a rising VIN while the core is off, injects until copies of the core current clear it. It starts the core on any EN edge or VIN ramp, and no branch of it conducts in power-down or once the core runs.
 - The string's tap tree is nfet_01v8_lvt switches alone, four times the minimum width, so FB reaches its tap within about 0.5 us after a fast move (the tree measures at most 32.8 kOhm over every code and 8 draws at ss). Each TRIM pin drives two inverters that run from a quiet rail, fed from VIN through 850 kOhm and held by 1.19 pF, so the switches' gates carry little of the input ripple into FB. The feed-forward MIM across R_top is sized so that FB's fast ratio is about 0.57 against the string's 0.5, which lets the loop let go just before a fast return reaches its level.
@@ -74,7 +74,7 @@ The specification sets the quiescent current at tt only (13.05 uA against 30, st
 
 The spread before trim has a sigma of 9.1 to 9.4 mV at the output over the corners. Most of it is the offset of the input pair, whose pfet_01v8_lvt devices have a threshold mismatch coefficient of 10.9 mV um. The trim leaves at most 0.53% of error over supply, load and temperature, against the 1.5% of the specification.
 
-A wake at a light load overshoots by at most 10.4 mV over its final level and is within 1% after at most 3.6 us, from no load to 100 uA, at every corner and at -20 and 85 C (review case wake_light, `make review`). A 1 mA wake does not overshoot and settles the last few mV from below, in at most 5.9 us at ss. The lag preset sets both, since it holds the lag node between the light and the full load until the output arrives (see the design note on the light-load wake). The specification's 4 us stretch for the wake at ss is therefore missed, and stays in signoff/pending.
+A wake at a light load from a long power-down overshoots by at most 10.4 mV over its final level and is within 1% after at most 3.6 us, from no load to 100 uA, at every corner and at -20 and 85 C (review case wake_light, `make review`). A re-wake after a short sleep overshoots more. A 1 mA wake from a long power-down does not overshoot and settles the last few mV from below, in at most 5.9 us at ss. A 1 mA re-wake after a sleep of a few microseconds overshoots its final level before it settles, most at 1.9 V in and -20 C, and is still within 1% inside the wake row's time. The lag preset sets both wakes from a long power-down, since it holds the lag node between the light and the full load until the output arrives (see the design note on the light-load wake). The specification's 4 us stretch for the wake at ss is therefore missed, and stays in signoff/pending.
 
 ## Supply rejection
 
